@@ -11,7 +11,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from eiswave import MeasureError, measure, wave  # noqa: E402
+from eiswave import MeasureError, bench, measure, wave  # noqa: E402
 
 # Kicks that start each VCO from the balanced operating point: 100 uA for
 # 0.2 ns into the p tank node, at a different fixed time for each VCO.
@@ -42,6 +42,11 @@ class Environment:
         for path in (self.header, self.netlist):
             if not path.is_file():
                 raise MeasureError(f"{path}: no such file")
+
+        # The core must come from the sign-off netlist, which holds the extraction once the
+        # core is drawn; a copy of the schematic here would quietly displace it.
+        self.core, header = bench.netlist_header(self.netlist.read_text(errors="replace"), "ewa_core")
+        print(f"# ewa_core netlist: {self.core} ({header})", flush=True)
         (self.folder / ".spiceinit").write_text(SPICEINIT)
 
     def nominal_header(self):
@@ -93,7 +98,6 @@ def top_deck(title, header, netlist, stairs, range_pwl="0"):
     return f"""* {title}
 .include {header}
 .include {netlist}
-.include {ROOT}/cells/ewa_core.sp
 .include {ROOT}/cells/ewa_top.sp
 
 * supply and reference

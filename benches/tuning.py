@@ -17,6 +17,8 @@ def frequencies(path):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    kind, header = bench.netlist_header((folder / "cells.spice").read_text(errors="replace"), "ewa_core")
+    print(f"# ewa_core netlist: {kind} ({header})")
     high = frequencies(folder / "tune_zero.txt")
     low = frequencies(folder / "tune_supply.txt")
     print("# tuning 0 V:", " ".join(f"{f / 1e9:.4f}" for f in high), "GHz")

@@ -1,4 +1,4 @@
-* ewa_core: four VCOs in a chain of triode pfet couplers
+* ewa_core schematic: four VCOs in a chain of triode pfet couplers
 .subckt ewa_core t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ib1 ib2 ib3 ib4 vcg vcgf vdd vss
 

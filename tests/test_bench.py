@@ -24,3 +24,38 @@ def test_other_errors_are_not_swallowed():
 
     with pytest.raises(KeyError):
         bench.run("array", main)
+
+
+
+NETLIST = """* The cells of bench phase
+* ewa_core extracted from layout/ewa_core.tcl, parallel devices merged
+.subckt ewa_core t1p t1n
+.ends
+* ewa_vco
+.subckt ewa_coupler ap an
+.ends ewa_coupler
+
+.subckt ewa_vco tp tn
+.ends
+"""
+
+
+def test_the_header_says_which_netlist_each_cell_got():
+    kind, line = bench.netlist_header(NETLIST, "ewa_core")
+    assert kind == "extracted"
+    assert line == "ewa_core extracted from layout/ewa_core.tcl, parallel devices merged"
+    assert bench.netlist_header(NETLIST, "EWA_VCO") == ("schematic", "ewa_vco")
+
+
+def test_a_netlist_without_the_cell_fails():
+    with pytest.raises(MeasureError, match="defines no ewa_top"):
+        bench.netlist_header(NETLIST, "ewa_top")
+    with pytest.raises(MeasureError):
+        bench.netlist_header("", "ewa_core")
+
+
+def test_a_cell_without_its_header_fails():
+    with pytest.raises(MeasureError, match="no header line"):
+        bench.netlist_header(".subckt ewa_core a b\n.ends\n", "ewa_core")
+    with pytest.raises(MeasureError, match="no header line for ewa_coupler"):
+        bench.netlist_header(NETLIST, "ewa_coupler")
