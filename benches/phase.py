@@ -5,7 +5,17 @@ import math
 
 import numpy as np
 
-from toprun import Environment, MeasureError, Staircase, measure, report, simulate, step_frequencies, top_deck
+from toprun import (
+    Environment,
+    MeasureError,
+    Staircase,
+    measure,
+    report,
+    simulate,
+    simulate_steps,
+    step_frequencies,
+    top_deck,
+)
 
 from eiswave import bench  # toprun puts the project on the path
 
@@ -22,8 +32,14 @@ PROBE_STEP = 0.01
 
 # End detuning of each steering step as a share of the probed coupling rate, that is
 # sin(phase) for ideal coupling. The couplers saturate at large phase, so the real phase
-# runs ahead of these and the steps are fine near 45 degrees.
-SHARES = (0.0, 0.60, 0.65, 0.69, 0.72, 0.75, 0.78)
+# runs ahead of these and the steps are fine near 45 degrees. Past 0.78 a coarse grid goes
+# on towards the stretch figure, and a run stops at its first unlocked step or once it
+# reaches SPAN_GOAL_DEG.
+SHARES = (0.0, 0.60, 0.65, 0.69, 0.72, 0.75, 0.78, 0.84, 0.90, 0.96, 1.02)
+SPAN_GOAL_DEG = 60.0
+
+# No row reads a mismatch sample past its first step whose mean phase reaches 45 degrees.
+SPREAD_SPAN_DEG = 45.0
 
 # The slowest chain mode decays with about 12 ns a neper at small phase and slower near
 # the lock edge, so every step gets 100 ns before its last 20 ns are judged.
@@ -108,15 +124,22 @@ def steer(env, lo_index, sense, curve, shift, inner, k_hz):
     stairs.add("vtune4", [float(np.polyval(curve, -d)) + shift for d in detunings])
     stairs.add("vtune_in", [v_common + inner] * len(detunings))
     name = f"steer{lo_index}{'p' if sense > 0 else 'n'}"
-    t, outputs = simulate(env, name, top_deck("phase bench: steering", env.header, env.netlist, stairs))
-    edges = stairs.edges()
-    steps = measure.staircase(t, outputs, edges)
+    goal = SPREAD_SPAN_DEG if env.mismatch() else SPAN_GOAL_DEG
+
+    def go_on(steps):
+        last = steps[-1]
+        return last.locked and float(np.mean(np.abs(last.phases_deg))) < goal
+
+    deck = top_deck("phase bench: steering", env.header, env.netlist, stairs, control=False)
+    t, outputs, steps = simulate_steps(env, name, deck, stairs, go_on)
+    edges = stairs.edges()[: len(steps) + 1]
     amplitudes = [[measure.peak_amplitude(t, v, b - 20e-9, b) for v in outputs] for b in edges[1:]]
     for d, s in zip(detunings, steps):
         print(
             f"# {name} detuning {d / 1e6:+.2f} MHz locked {s.locked} "
             f"phases {' '.join(f'{p:+.2f}' for p in s.phases_deg)} spread {s.spread_hz / 1e3:.1f} kHz"
         )
+    print(f"# {name} stopped after {len(steps)} of {len(SHARES)} steps")
     return steps, amplitudes
 
 

@@ -1,5 +1,7 @@
 """Transient runs of the whole array for the command benches."""
 
+import ctypes
+import ctypes.util
 import os
 import pathlib
 import re
@@ -25,6 +27,23 @@ set ngbehavior=hsa
 """
 
 EDGE = 1e-9
+
+# 16 ps (T/26) moves every VCO's frequency by about 0.3% against 10 ps but the
+# phases between them by under 0.4 degrees, and saves a third of the run time
+TRAN = "tran 5p {stop:.1f}n 0 16p"
+
+CONTROL = """.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+""" + TRAN + """
+let out1 = v(out1p)-v(out1n)
+let out2 = v(out2p)-v(out2n)
+let out3 = v(out3p)-v(out3n)
+let out4 = v(out4p)-v(out4n)
+wrdata waves.txt out1 out2 out3 out4
+.endc
+"""
 
 
 class Environment:
@@ -87,8 +106,11 @@ class Staircase:
         return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def top_deck(title, header, netlist, stairs, range_pwl="0"):
-    """An ngspice deck of ewa_top on its bench sources, loads and kicks."""
+def top_deck(title, header, netlist, stairs, range_pwl="0", control=True):
+    """An ngspice deck of ewa_top on its bench sources, loads and kicks.
+
+    Without control the deck holds no analysis, for simulate_steps to run it.
+    """
     kicks = "\n".join(
         f"IK{k} 0 xdut.t{k}p pulse(0 100u {t}n 0.1n 0.1n 0.2n 1)" for k, t in zip(range(1, 5), KICKS_NS)
     )
@@ -125,20 +147,7 @@ XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n
 {kicks}
 
 .save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-* 16 ps (T/26) moves every VCO's frequency by about 0.3% against 10 ps but the
-* phases between them by under 0.4 degrees, and saves a third of the run time
-tran 5p {stairs.stop() * 1e9:.1f}n 0 16p
-let out1 = v(out1p)-v(out1n)
-let out2 = v(out2p)-v(out2n)
-let out3 = v(out3p)-v(out3n)
-let out4 = v(out4p)-v(out4n)
-wrdata waves.txt out1 out2 out3 out4
-.endc
-.end
+{CONTROL.format(stop=stairs.stop() * 1e9) if control else ""}.end
 """
 
 
@@ -167,3 +176,113 @@ def step_frequencies(t, outputs, edges, window=20e-9):
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+class _VectorInfo(ctypes.Structure):
+    _fields_ = [
+        ("name", ctypes.c_char_p),
+        ("type", ctypes.c_int),
+        ("flags", ctypes.c_short),
+        ("real", ctypes.POINTER(ctypes.c_double)),
+        ("complex", ctypes.c_void_p),
+        ("length", ctypes.c_int),
+    ]
+
+
+class SharedSpice:
+    """ngspice as a library, so that a staircase can stop at a step edge once it has told enough.
+
+    The calls are synchronous: each command returns when the simulator stops, in the thread
+    that called it.
+    """
+
+    _PRINT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_char_p, ctypes.c_int, ctypes.c_void_p)
+    _EXIT = ctypes.CFUNCTYPE(ctypes.c_int, ctypes.c_int, ctypes.c_bool, ctypes.c_bool, ctypes.c_int, ctypes.c_void_p)
+    _instance = None
+
+    @classmethod
+    def get(cls, folder):
+        if cls._instance is None:
+            cls._instance = cls(folder)
+        return cls._instance
+
+    def __init__(self, folder):
+        path = ctypes.util.find_library("ngspice")
+        if path is None:
+            raise MeasureError("libngspice is not installed")
+        self.lib = ctypes.CDLL(path)
+        self.lib.ngGet_Vec_Info.restype = ctypes.POINTER(_VectorInfo)
+        self.lines = []
+        self.exited = None
+        # keep the callbacks referenced for as long as the library may call them
+        self._print = self._PRINT(lambda text, ident, user: self.lines.append(text.decode(errors="replace")) or 0)
+        self._exit = self._EXIT(self._on_exit)
+        here = os.getcwd()
+        os.chdir(folder)
+        try:
+            self.lib.ngSpice_Init(self._print, None, self._exit, None, None, None, None)
+        finally:
+            os.chdir(here)
+        self.loaded = False
+
+    def _on_exit(self, status, immediate, quit_exit, ident, user):
+        self.exited = status
+        return 0
+
+    def command(self, text):
+        if self.lib.ngSpice_Command(text.encode()) != 0 or self.exited is not None:
+            raise MeasureError(f"ngspice refused '{text}'")
+
+    def load(self, deck_path):
+        if self.loaded:
+            self.command("remcirc")
+            self.command("destroy all")
+        self.lines = []
+        for line in SPICEINIT.splitlines():
+            self.command(line)
+        self.command(f"source {deck_path}")
+        self.loaded = True
+
+    def vector(self, name):
+        info = self.lib.ngGet_Vec_Info(name.encode())
+        if not info or not info.contents.real or info.contents.length < 2:
+            raise MeasureError(f"ngspice holds no vector {name}")
+        return np.ctypeslib.as_array(info.contents.real, shape=(info.contents.length,)).copy()
+
+    def errors(self):
+        return [line for line in self.lines if re.match(r"(?i)^stderr\s+error", line)]
+
+
+def simulate_steps(env, name, deck, stairs, go_on):
+    """Runs a staircase deck step by step, and stops after the step on which go_on says no.
+
+    go_on gets the reports of the steps so far (eiswave.measure.staircase). Returns
+    (t, [out1..out4], reports) of the steps that were simulated.
+    """
+    folder = env.folder / name
+    folder.mkdir(exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / "run.sp").write_text(deck)
+    spice = SharedSpice.get(folder)
+    here = os.getcwd()
+    os.chdir(folder)
+    try:
+        spice.load(folder / "run.sp")
+        edges = stairs.edges()
+        for edge in edges[1:-1]:
+            spice.command(f"stop when time = {edge * 1e9:.6g}n")
+        spice.command(TRAN.format(stop=stairs.stop() * 1e9))
+        for done in range(1, len(edges)):
+            if spice.errors():
+                raise MeasureError(f"ngspice failed in {folder}: {spice.errors()[0]}")
+            t = spice.vector("time")
+            if t[-1] < edges[done] * (1 - 1e-9):
+                raise MeasureError(f"{folder}: the run stopped at {t[-1]:.4g} s, before the step edge {edges[done]:.4g} s")
+            outputs = [spice.vector(f"out{k}p") - spice.vector(f"out{k}n") for k in range(1, 5)]
+            reports = measure.staircase(t, outputs, edges[: done + 1])
+            if done == len(edges) - 1 or not go_on(reports):
+                return t, outputs, reports
+            spice.command("resume")
+    finally:
+        os.chdir(here)
+        (folder / "run.log").write_text("".join(line + "\n" for line in spice.lines))

@@ -60,7 +60,7 @@ A phase is positive when output k leads output k + 1. Positive end detuning (vtu
 
 ## Use
 
-The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45, Python 3 with numpy, and pytest are needed too.
+The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45 with its shared library (libngspice), Python 3 with numpy, and pytest are needed too.
 
 Run the whole array at typical, steered, and print its frequency, output swings and three phases:
 
