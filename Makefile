@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build test unit signoff demo clean
+.PHONY: all setup build layout plot test unit signoff demo clean
 
 all: test
 
@@ -11,9 +11,26 @@ setup:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet "numpy>=1.24" "pytest>=7"
 
-# nothing is compiled yet; this catches a broken measurement or bench script early
-build: setup
-	$(PYTHON) -m compileall -q eiswave benches
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the bench scripts are only byte-compiled, which catches a broken one early
+build: setup layout
+	$(PYTHON) -m compileall -q eiswave benches layout
+
+# Drawn core, from the script to the netlist that signoff/ewa_core.toml simulates:
+# the GDS, Magic's flat netlist with sign-off's extraction settings, then identical
+# parallel devices merged. Always remade, so no stale netlist is signed off.
+layout:
+	rm -rf build/layout && mkdir -p build
+	$(MAGIC) layout/ewa_core.tcl > build/layout.log 2>&1 || (tail -20 build/layout.log; exit 1)
+	@grep "^ewa_core:" build/layout.log
+	$(MAGIC) layout/extract.tcl > build/extract.log 2>&1 || (tail -20 build/extract.log; exit 1)
+	@grep -q "exttospice finished" build/extract.log || (tail -20 build/extract.log; exit 1)
+	$(PYTHON) layout/merge.py build/layout/magic/ewa_core.spice build/layout/ewa_core.spice cells/ewa_core.sp
+
+# plot of the drawn core for the docs, from the GDS that make layout writes
+plot:
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ewa_core.gds doc/ewa_core.png
 
 unit: build
 	$(PYTHON) -m pytest -q tests
