@@ -28,8 +28,8 @@ layout:
 	@grep -q "exttospice finished" build/extract.log || (tail -20 build/extract.log; exit 1)
 	$(PYTHON) layout/merge.py build/layout/magic/ewa_core.spice build/layout/ewa_core.spice cells/ewa_core.sp
 
-# plot of the drawn core for the docs, from the GDS that make layout writes
-plot:
+# plot of the drawn core for the docs
+plot: layout
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/ewa_core.gds doc/ewa_core.png
 
 unit: build

@@ -23,7 +23,7 @@ set coarse_w 10
 set fine_w 16
 set coupler_l 0.15
 
-# drawing helpers
+# drawing procedures
 
 proc um {value} {
     return [format %.3fum [expr {round($value / 0.005) * 0.005}]]

@@ -1,11 +1,5 @@
 #!/usr/bin/env python3
-"""Merge identical parallel devices of Magic's flat netlist into one instance each.
-
-Magic writes one device per finger, so the drawn core comes out with thousands of
-varactor fingers. Devices of one model on the same nodes with the same instance
-parameters become one line with m and mult set to their count. Every other line
-(capacitors, wire resistors, ties) is kept as it is.
-"""
+"""Merge identical parallel devices of Magic's flat netlist into one instance each."""
 
 import re
 import sys
@@ -103,6 +97,8 @@ def merge(text, name=None, ports=None):
         raise NetlistError(".subckt has no .ends")
     end = ends[-1]
 
+    # Devices of one model on the same nodes with the same parameters become one line with
+    # m and mult set to their count; capacitors and resistors are kept as they are.
     groups, kept = Counter(), []
     farads, capacitors = 0.0, 0
     for line in lines[start + 1:end]:
