@@ -1,5 +1,9 @@
 * eiswave tuning bench: free-running range of the four VCOs with couplers off
 .include cells/ewa_core.sp
+* Listed cells displace these copies; the drawn core's own configuration lists none of them.
+.include cells/ewa_bias.sp
+.include cells/ewa_buffer.sp
+.include cells/ewa_inductor.sp
 .param vtf=0
 
 * supply and reference

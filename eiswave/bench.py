@@ -16,20 +16,22 @@ def run(name, main):
 
 
 def netlist_header(text, cell):
-    """Which netlist of a cell a bench got: ("extracted" or "schematic", its header line).
+    """Which netlist of a cell a bench got: ("extracted" or "schematic", its header lines).
 
-    The sign-off command opens each cell's part of a bench netlist with a comment line that
-    starts with the cell's name: its own "* NAME" before a schematic, and the first line of
-    the file before an extraction, whose header says "extracted".
+    The sign-off command opens each cell's part of a bench netlist with comment lines that
+    start with the cell's name, "* NAME" and, before an extraction, a line that says so.
     """
     lines = text.splitlines()
     for i, line in enumerate(lines):
         words = line.split()
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            for above in reversed(lines[:i]):
+            header = []
+            for above in lines[:i]:
                 words = above.lstrip("* \t").split()
-                if above.lstrip().startswith("*") and words and words[0].rstrip(":").lower() == cell.lower():
-                    header = above.strip().lstrip("*").strip()
-                    return ("extracted" if "extracted" in header.lower() else "schematic"), header
-            raise MeasureError(f"the netlist has no header line for {cell}")
+                if above.lstrip().startswith("*") and words and words[0].rstrip(",:;").lower() == cell.lower():
+                    header.append(above.strip().lstrip("*").strip())
+            if not header:
+                raise MeasureError(f"the netlist has no header line for {cell}")
+            kind = "extracted" if any("extracted" in line.lower() for line in header) else "schematic"
+            return kind, " / ".join(header)
     raise MeasureError(f"the netlist defines no {cell}")

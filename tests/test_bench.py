@@ -28,7 +28,8 @@ def test_other_errors_are_not_swallowed():
 
 
 NETLIST = """* The cells of bench phase
-* ewa_core extracted from layout/ewa_core.tcl, parallel devices merged
+* ewa_core, extracted by the project
+* ewa_core
 .subckt ewa_core t1p t1n
 .ends
 * ewa_vco
@@ -43,7 +44,7 @@ NETLIST = """* The cells of bench phase
 def test_the_header_says_which_netlist_each_cell_got():
     kind, line = bench.netlist_header(NETLIST, "ewa_core")
     assert kind == "extracted"
-    assert line == "ewa_core extracted from layout/ewa_core.tcl, parallel devices merged"
+    assert line == "ewa_core, extracted by the project / ewa_core"
     assert bench.netlist_header(NETLIST, "EWA_VCO") == ("schematic", "ewa_vco")
 
 
