@@ -1,4 +1,5 @@
 # Magic's flat netlist of build/layout/ewa_core.gds, with the settings that signoff's own extraction uses
+# and distributed junctions
 drc off
 crashbackups stop
 gds read build/layout/ewa_core.gds
@@ -28,5 +29,7 @@ ext2spice cthresh 0
 extract no resistance
 extract do aliases
 extract all
-ext2spice -o ewa_core.spice
+# Each device gets its own junction areas (-d). Left to itself, ext2spice gives a node's
+# whole diffusion to one device and counts the end dummies' shared diffusion twice.
+ext2spice -d -o ewa_core.spice
 quit -noprompt
