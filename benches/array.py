@@ -1,42 +1,134 @@
 #!/usr/bin/env python3
-"""Array bench figures: lock time, smallest output swing and supply power."""
+"""Array bench: lock time, output swing and power of the whole IP, steered at an in-band LO."""
 
-import os
-import pathlib
-import sys
+import math
 
 import numpy as np
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from toprun import (
+    Environment,
+    MeasureError,
+    Staircase,
+    measure,
+    ramp_deck,
+    report,
+    simulate,
+    simulate_supply,
+    step_frequencies,
+    top_deck,
+)
 
-from eiswave import MeasureError, bench, measure, wave  # noqa: E402
+from eiswave import bench, steer  # toprun puts the project on the path
+
+LO_HZ = 2.44e9
+PHASE_DEG = 45.0
+
+# common tuning staircase, which brackets 2.44 GHz at every corner
+TUNE_LEVELS = (0.8, 0.9, 1.0, 1.1, 1.2)
+TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
+
+# The probe detunes the ends of the middle level by 10 mV, about 15 to 20 degrees, where
+# the couplers are still nearly linear. The aim steps then go for 45 degrees by the sine
+# law less 7%, because the saturating couplers make the phase run ahead of it, and 10%
+# below that, so that the target lies between or near two steps.
+PROBE_V = 0.010
+PROBE_NS = 80
+AIM_SHARES = (0.93 * math.sin(math.radians(PHASE_DEG)), 0.84 * math.sin(math.radians(PHASE_DEG)))
+AIM_NS = [100, 70]
+
+# The probe and aim steps only need a steady phase, not the lock rule's 0.1 MHz: near
+# 45 degrees the chain still drifts by a few tenths of a megahertz after 100 ns.
+SEARCH_TOL_HZ = 0.5e6
+
+RAMP_NS = 10
+RECORD_NS = 260
+POWER_NS = 50
+
+
+def search(env):
+    """Tuning curve near the LO and the phase of a small end-detuning probe."""
+    middle = TUNE_LEVELS[len(TUNE_LEVELS) // 2]
+    stairs = Staircase(TUNE_NS + [PROBE_NS])
+    stairs.add("vtune1", list(TUNE_LEVELS) + [middle - PROBE_V])
+    stairs.add("vtune4", list(TUNE_LEVELS) + [middle + PROBE_V])
+    stairs.add("vtune_in", list(TUNE_LEVELS) + [middle])
+    t, outputs = simulate(env, "search", top_deck("array bench: LO search and probe", env.header, env.netlist, stairs))
+    edges = stairs.edges()
+    freqs = step_frequencies(t, outputs, edges[: len(TUNE_LEVELS) + 1], window=15e-9)
+    for level, f in zip(TUNE_LEVELS, freqs):
+        print(f"# common tuning {level:.3f} V: {f / 1e9:.4f} GHz")
+    curve = steer.tuning_curve(TUNE_LEVELS, freqs, LO_HZ)
+
+    # the probe's detuning in frequency, from the slope at the middle level
+    m = len(TUNE_LEVELS) // 2
+    kvco = (freqs[m - 1] - freqs[m + 1]) / (TUNE_LEVELS[m + 1] - TUNE_LEVELS[m - 1])
+    probe_hz = abs(kvco) * PROBE_V
+    probe = measure.staircase(t, outputs, edges, tol_hz=SEARCH_TOL_HZ)[-1]
+    if not probe.locked:
+        raise MeasureError(f"the probe at {probe_hz / 1e6:.2f} MHz of end detuning is not locked")
+    phase = float(np.mean(probe.phases_deg))
+    print(f"# probe: {probe_hz / 1e6:.2f} MHz gives {phase:.2f} deg")
+    return curve, probe_hz, phase
+
+
+def aim(env, curve, probe_hz, probe_deg):
+    """End detuning for the target phase, and the tuning shift that puts the array on the LO."""
+    if not 0 < probe_deg < 90:
+        raise MeasureError(f"the probe reached {probe_deg:.2f} deg, outside 0 to 90")
+    coupling = probe_hz / math.sin(math.radians(probe_deg))
+    detunings = [share * coupling for share in AIM_SHARES]
+    stairs = Staircase(AIM_NS)
+    stairs.add("vtune1", [float(np.polyval(curve, d)) for d in detunings])
+    stairs.add("vtune4", [float(np.polyval(curve, -d)) for d in detunings])
+    stairs.add("vtune_in", [float(np.polyval(curve, 0.0))] * len(detunings))
+    t, outputs = simulate(env, "aim", top_deck("array bench: aim at 45 degrees", env.header, env.netlist, stairs))
+    steps = measure.staircase(t, outputs, stairs.edges(), tol_hz=SEARCH_TOL_HZ)
+    phases = []
+    for d, step in zip(detunings, steps):
+        if not step.locked:
+            raise MeasureError(f"the aim step at {d / 1e6:.2f} MHz of end detuning is not locked")
+        phases.append(float(np.mean(step.phases_deg)))
+        print(f"# aim: {d / 1e6:.2f} MHz gives {phases[-1]:.2f} deg at {np.mean(step.freqs_hz) / 1e9:.4f} GHz")
+
+    detuning = steer.detuning_for_phase(detunings, phases, PHASE_DEG)
+    shift = curve[-2] * (LO_HZ - float(np.mean(steps[-1].freqs_hz)))
+    return detuning, shift
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    t, columns = wave.read_wrdata(folder / "array.txt")
-    outputs = [columns[f"out{k}"] for k in range(1, 5)]
+    env = Environment()
+    print(f"# array bench at {env.corner}, cells from {env.netlist}")
 
+    curve, probe_hz, probe_deg = search(env)
+    detuning, shift = aim(env, curve, probe_hz, probe_deg)
+    tunings = {
+        "vtune1": float(np.polyval(curve, detuning)) + shift,
+        "vtune_in": float(np.polyval(curve, 0.0)) + shift,
+        "vtune4": float(np.polyval(curve, -detuning)) + shift,
+    }
+    print("# tuning " + ", ".join(f"{name} {v:.4f} V" for name, v in tunings.items()))
+
+    deck = ramp_deck("array bench: lock from the supply ramp", env.header, env.netlist, tunings, RAMP_NS, RECORD_NS)
+    t, outputs, supply = simulate_supply(env, "lock", deck)
     lock = measure.lock_time(t, outputs, t_start=0.0)
+    if lock is None:
+        raise MeasureError("the array is not locked at the end of the record")
     end = t[-1]
     last = measure.window_locked(t, outputs, end - 20e-9, end)
     swings = [measure.peak_amplitude(t, v, end - 20e-9, end) for v in outputs]
-    settled = t >= end - 50e-9
-    power = vdd * float(np.trapezoid(columns["supply"][settled], t[settled]) / (t[settled][-1] - t[settled][0]))
+    settled = t >= end - POWER_NS * 1e-9
+    power = env.vdd * float(np.trapezoid(supply[settled], t[settled]) / (t[settled][-1] - t[settled][0]))
 
-    if lock is None:
-        raise MeasureError("the array is not locked at the end of the record")
-
-    # the locked array as a user sees it
-    print(f"frequency_ghz = {float(np.mean(last.freqs_hz)) / 1e9:.4f}")
+    report("lo_ghz", float(np.mean(last.freqs_hz)) / 1e9, 6)
+    report("detuning_mhz", detuning / 1e6)
+    report("common_tuning_v", tunings["vtune_in"])
     for k, phase in enumerate(last.phases_deg, start=1):
-        print(f"phase_{k}{k + 1}_deg = {phase:.2f}")
+        report(f"phase_{k}{k + 1}_deg", phase)
     for k, swing in enumerate(swings, start=1):
-        print(f"swing_{k}_v = {swing:.4f}")
-    print(f"lock_ns = {lock * 1e9:.1f}")
-    print(f"swing_v = {min(swings):.4f}")
-    print(f"power_mw = {power * 1e3:.2f}")
+        report(f"swing_{k}_v", swing)
+    report("lock_ns", lock * 1e9)
+    report("swing_v", min(swings))
+    report("power_mw", power * 1e3)
 
 
 if __name__ == "__main__":

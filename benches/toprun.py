@@ -167,3 +167,76 @@ def step_frequencies(t, outputs, edges, window=20e-9):
 
 def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+def ramp_deck(title, header, netlist, tunings, ramp_ns, stop_ns):
+    """An ngspice deck of ewa_top powered up from t = 0 by a supply ramp.
+
+    The supply, the reference current and the three tuning sources rise together over
+    ramp_ns; tunings maps vtune1, vtune_in and vtune4 to their final volts. The kicks
+    follow the end of the ramp at the spacing of KICKS_NS, and the supply current is
+    written beside the outputs as 'supply'.
+    """
+    ramp = f"{ramp_ns:.6g}n"
+
+    def rising(level):
+        return f"pwl(0 0 {ramp} {level:.6g})"
+
+    kicks = "\n".join(
+        f"IK{k} 0 xdut.t{k}p pulse(0 100u {ramp_ns + t:.6g}n 0.1n 0.1n 0.2n 1)"
+        for k, t in zip(range(1, 5), KICKS_NS)
+    )
+    loads = "\n".join(
+        f"XCL{k}{s} out{k}{s} 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66" for k in range(1, 5) for s in "pn"
+    )
+    return f"""* {title}
+.include {header}
+.include {netlist}
+.include {ROOT}/cells/ewa_top.sp
+
+* supply, reference and tuning ramp up together
+VDD vdds 0 pwl(0 0 {ramp} {{vdd}})
+RDD vdds vdd 0.2
+IREF vdd iref pwl(0 0 {ramp} 50u)
+RREF vdd iref 1meg
+VT1 vt1s 0 {rising(tunings['vtune1'])}
+RT1 vt1s vtune1 300
+VTI vtis 0 {rising(tunings['vtune_in'])}
+RTI vtis vtune_in 300
+VT4 vt4s 0 {rising(tunings['vtune4'])}
+RT4 vt4s vtune4 300
+VRG rgs 0 0
+RRG rgs range 300
+
+XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n out4p out4n ewa_top
+
+* mixer switch gates, 150 fF a side
+{loads}
+
+* start-up kicks after the ramp
+{kicks}
+
+.save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n) i(vdd)
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5p {stop_ns:.1f}n 0 16p
+let out1 = v(out1p)-v(out1n)
+let out2 = v(out2p)-v(out2n)
+let out3 = v(out3p)-v(out3n)
+let out4 = v(out4p)-v(out4n)
+let supply = -i(vdd)
+wrdata waves.txt out1 out2 out3 out4 supply
+.endc
+.end
+"""
+
+
+def simulate_supply(env, name, deck):
+    """Runs a deck from ramp_deck and returns (t, [out1..out4], supply current)."""
+    t, outputs = simulate(env, name, deck)
+    _, columns = wave.read_wrdata(env.folder / name / "waves.txt")
+    if "supply" not in columns:
+        raise MeasureError(f"{name}: the run wrote no supply current")
+    return t, outputs, columns["supply"]

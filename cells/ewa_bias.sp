@@ -3,12 +3,13 @@
 
 * nfet reference
 * 20/1 unit per 50 uA sits at vdsat near 0.11 V at slow, cold, which the cascode stack needs
-* under vpg (only 0.33 V at slow, 1.62 V, -40 C)
+* under vpg (only 0.32 V at slow, 1.62 V, -40 C)
 XNREF nref iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNMIR nmir iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* four units, 200 uA into the pfet reference
+XNMIR nmir iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * cascodes at l = 0.5 for a low vgs, with one on the reference too so both units see the same vds
 XNREFC iref vnc nref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XNMIRC vpg vnc nmir vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XNMIRC vpg vnc nmir vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 m=4 mult=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * Gives iref a path while vnc is still low during power-up. Without it an ideal bench
 * source drives iref far above the supply and the transient stalls. Minimum width keeps
@@ -16,24 +17,45 @@ XNMIRC vpg vnc nmir vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=1 m=2 mult=2 ad=5.
 XNCLAMP iref iref nref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * nfet cascode bias
-* vnc is fed from vdd through about 80 kohm (10 uA), not from the pfet bank, so the bank
-* has no zero-current state. The 1/2.2 diode sets vnc near 0.97 V, which splits the
-* headroom under vpg evenly between mirror and cascode.
-XRNB vdd vnc vss sky130_fd_pr__res_high_po_0p35 l=80
-XNCB vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vnc is fed from vdd through about 20 kohm, not from the pfet bank, so the bank has no
+* zero-current state. The resistor sets how soon vnc is up after the ramp (RC near 10 ns).
+* The 2/2.2 diode at about 37 uA puts vnc near 1.07 V. That gives the mirror units more
+* vds, and the outputs move less with the supply than at 0.97 V.
+XRNB vdd vnc vss sky130_fd_pr__res_high_po_0p35 l=20
+XNCB vnc vnc vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pfet cascode bias
-* quarter-width unit at 12.5 uA pulls vpc low enough that the output units keep 0.1 V
-* above vdsat at slow, 1.62 V
-XNPCB vpc iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XPCB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+* 100 uA into a 6.4/1 diode, the density of the old 0.8/1 unit at 12.5 uA, so vpc keeps
+* the output units 0.1 V above vdsat at slow, 1.62 V. The eightfold current lets vpc
+* return from the start-up kick in a few ns.
+XNPCB vpc iref vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 m=2 mult=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XPCB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38
 
 * pfet reference, 10 uA per unit
-* 8/1 is the smallest unit that keeps output-to-output sigma near 0.7 %, and the 6.5 pF
-* it puts on vpg still settles within 50 ns of the supply ramp. The 4/0.35 cascode units
-* have a lower vth than the mirror units, which widens the mirror units' vds.
-XPREF vpgs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPREFC vpg vpc vpgs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 8/1 is the smallest unit that keeps output-to-output sigma near 0.6 %. The reference has
+* 20 units at 200 uA against 89 other units on vpg, which gives vpg a small-signal time
+* constant near 3 ns. The 4/0.35 cascode units have a lower vth than the mirror units,
+* which widens the mirror units' vds.
+XPREF vpgs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPREFC vpg vpc vpgs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=20 mult=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up kick
+* The supply ramp lifts vpg and vpc to near vdd through the bank's gate capacitance, and
+* the reference alone takes about 40 ns to pull them down. While bankup is low,
+* bankkick pulls vpg down and vpc to vss. bankup rises once a four-unit copy of the bank
+* carries more than a 5 uA sink from iref, an eighth of its final current, and then every
+* kick device is off. An early release leaves the last 10 % to the reference, which is
+* faster than recovering from the overshoot of a late one.
+XPUP bankup vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=4 mult=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNUP bankup iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* holds bankup low against the copy's drain junction while vdd ramps
+XCUP bankup vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* minimum inverter drives bankkick
+XPKI bankkick bankup vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNKI bankkick bankup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 2/0.5 in triode, about 0.5 mA from vpg at the end of the ramp
+XNKG vpg bankkick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNKC vpc bankkick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VCO tail references, 100 uA each
 * Every output is its own pair of instances built from the 10 uA unit, with m and mult

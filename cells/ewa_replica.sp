@@ -6,13 +6,14 @@
 * bias mirror from ibias
 * 10/1 diode takes the 50 uA at about 0.2 V overdrive
 XMND ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 2/1 floor of about 9 uA keeps the OTA biased if the sensor below is off
-XMNBP vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 2/1 copy feeds the pfet cascode diode
-XMNBC vbcp ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 20/2 diode at 16 to 26 uA; its gate node is the slowest at start-up
-XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 20/2 copy feeds the nfet cascode diode, which also sets the tail
+* 5/1 floor of about 22 uA keeps the OTA biased if the sensor below is off
+XMNBP vbp ibias vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* The pfet cascode diode is fed from vbcn, not from ibias, so the folded cascode is biased
+* as soon as vbp is, even while the bank has not delivered ibias yet.
+XMNBC vbcp vbcn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50/2 diode at 44 to 67 uA, the sources' density, for a vbp time constant near 8 ns
+XMPD vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
+* 20/2 copy of 18 to 27 uA feeds the nfet cascode diode, which also sets the tail
 XMPBN vbcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode gate biases
@@ -22,7 +23,7 @@ XMPCB vbcp vbcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=
 XMNCB vbcn vbcn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * The tail is mirrored from the pfet bias rather than from ibias. It cannot drain the
 * folding nodes at power-up before the pfet sources conduct.
-* 6.5/1 tail of 57 to 89 uA, 3.5 times the pfet diode current
+* 6.5/1 tail of 63 to 94 uA, 3.5 times the current in vbcn
 XMNT tail vbcn vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=1 nf=1 ad=1.885 as=1.885 pd=13.58 ps=13.58
 
 * replica and reference legs
@@ -37,10 +38,10 @@ XRREF vdd vr vss sky130_fd_pr__res_high_po_1p41 l=3.13
 
 * folded-cascode OTA, vm on the mirror side so that amp rises with vm
 * Offset against the 21 mV leg drop sets the areas below.
-* 160/1 inputs at 29 to 45 uA, with the pfet sources the largest offset terms
+* 160/1 inputs at 32 to 47 uA, with the pfet sources the largest offset terms
 XM1 f1 vm tail vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
 XM2 f2 vr tail vss sky130_fd_pr__nfet_01v8 w=160 l=1 nf=1 ad=46.4 as=46.4 pd=320.58 ps=320.58
-* 50/2 sources at 2.5 times the pfet diode current leave 10 to 19 uA for each folded branch
+* 50/2 sources at the pfet diode current leave 11 to 20 uA for each folded branch
 XMP1 f1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 XMP2 f2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 nf=1 ad=14.5 as=14.5 pd=100.58 ps=100.58
 * 12/0.5 cascodes, short to keep the folding pole high
@@ -49,11 +50,12 @@ XMPC2 amp vbcp f2 vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd
 * 8/0.5 nfet cascodes, low saturation voltage for the 0.3 V output floor
 XMNC1 x vbcn s1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMNC2 amp vbcn s2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 20/2 wide-swing mirror; small gate area keeps its pole well above the crossover
-XMN3 s1 x vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMN4 s2 x vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 16 x 16 um MIM, about 0.5 pF, puts the crossover at 8 to 17 MHz
-XCC amp vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* 14/1.4 wide-swing mirror. Its gate settles by itself within the start-up, so it needs no
+* pre-charge, and its pole sits well above the crossover.
+XMN3 s1 x vss vss sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMN4 s2 x vss vss sky130_fd_pr__nfet_01v8 w=14 l=1.4 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+* 12 x 12 um MIM, about 0.3 pF, puts the crossover at 15 to 28 MHz in coarse mode
+XCC amp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * OTA bias tracking
 * The loop gain goes as k Rref^2 of the segment, so with a fixed bias the crossover spreads
@@ -66,13 +68,15 @@ XRSEN vdd nsd vss sky130_fd_pr__res_high_po_0p35 l=40
 XMSEN ns vcg nsd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * sensor diode
 XMSD ns ns vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 3.5/1 adds 1.75 times the sensor current to the pfet diode
-XMSC vbp ns vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=1 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* 8.75/1 adds 4.4 times the sensor current to the pfet diode
+XMSC vbp ns vss vss sky130_fd_pr__nfet_01v8 w=8.75 l=1 nf=1 ad=2.5375 as=2.5375 pd=19.08 ps=19.08
 
 * start-up kick
-* While rdy is low, kick pulls vbp and vbcp down and ties the mirror gate to ibias, 0.12 V
-* above its final value, because the bias currents alone need about 100 ns to slew these gates.
-* Once a copy of the pfet diode current beats the sink, rdy rises and kick sits at 0 V.
+* While rdy is low, kick pulls vbp and vbcp down and a pull-up charges ibias, because the
+* bias currents alone need about 100 ns to slew these gates. ibias carries 2 pF of sink
+* gates, which the bank's 50 uA would take 30 ns to charge, so the legs then conduct and
+* the loop regulates before the bank is up. Once a copy of the pfet diode current beats
+* the sink, rdy rises and kick sits at 0 V.
 * 4/2 copy of the pfet diode
 XMRP rdy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 1/6 sink of about 1 uA, a quarter of the copy's final current
@@ -84,10 +88,10 @@ XMKIP kick rdy vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 XMKIN kick rdy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * 2/0.15 pulls vbp down within a few ns
 XMK vbp kick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* weak pull on vbcp, which its 5 to 9 uA sink discharges slowly
+* weak pull on vbcp
 XMKC vbcp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* pre-charges the mirror gate from ibias
-XMKX x kick ibias vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 2/0.15 charges ibias within the ramp, and the diode holds it near its operating point
+XMKB ibias rdy vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * range decode
 * minimum inverter, static input
