@@ -27,7 +27,7 @@ PHASE_DEG = 45.0
 TUNE_LEVELS = (0.8, 0.9, 1.0, 1.1, 1.2)
 TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
 
-# The probe detunes the ends of the middle level by 10 mV, about 15 to 20 degrees, where
+# The probe detunes the ends of the middle level by 10 mV, about 12 to 17 degrees, where
 # the couplers are still nearly linear. The aim steps then go for 45 degrees by the sine
 # law less 7%, because the saturating couplers make the phase run ahead of it, and 10%
 # below that, so that the target lies between or near two steps.

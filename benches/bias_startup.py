@@ -11,6 +11,8 @@ from eiswave import MeasureError, bench, settle, wave  # noqa: E402
 
 # Up means within 2% of the final value for good; times count from the start of the ramp.
 TOLERANCE = 0.02
+# a kick gate above this at the end of the record has not released
+RELEASED_V = 0.1
 GROUPS = {
     "ivco": ("ivco1", "ivco2", "ivco3", "ivco4"),
     "ibuf": ("ibuf1", "ibuf2", "ibuf3", "ibuf4"),
@@ -22,6 +24,11 @@ GROUPS = {
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     t, columns = wave.read_wrdata(folder / "bias_startup.txt")
+    for name in ("bankkick", "repkick"):
+        if name not in columns:
+            raise MeasureError(f"bias_startup.txt has no column {name}")
+        if columns[name][-1] > RELEASED_V:
+            raise MeasureError(f"{name} is still at {columns[name][-1]:.3f} V at the end of the record")
 
     worst = 0.0
     for group, names in GROUPS.items():
@@ -39,6 +46,8 @@ def main():
     for name in ("ivco1", "ibuf1", "irep"):
         print(f"{name}_ua = {columns[name][-1] * 1e6:.3f}")
     print(f"vcg_v = {columns['vcg'][-1]:.4f}")
+    for name in ("bankkick", "repkick"):
+        print(f"{name}_v = {columns[name][-1]:.4f}")
 
 
 if __name__ == "__main__":

@@ -74,6 +74,7 @@ XCL4P out4p 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCL4N out4n 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
 .save i(vav1) i(vav2) i(vav3) i(vav4) i(vab1) i(vab2) i(vab3) i(vab4) i(var) v(vcg) v(vbg1) v(vbg2) i(vdd)
++ v(xbias.bankkick) v(xrep.kick)
 .control
 set num_threads=1
 set wr_singlescale
@@ -93,6 +94,8 @@ let vcg = v(vcg)
 let vbg1 = v(vbg1)
 let vbg2 = v(vbg2)
 let supply = -i(vdd)
-wrdata bias_startup.txt ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vcg vbg1 vbg2 supply
+let bankkick = v(xbias.bankkick)
+let repkick = v(xrep.kick)
+wrdata bias_startup.txt ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vcg vbg1 vbg2 supply bankkick repkick
 .endc
 .end

@@ -221,6 +221,8 @@ XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the step of top_deck, so the LO found there holds here; at 10 ps the array bench read
+* the same lock time at tt and slow
 tran 5p {stop_ns:.1f}n 0 16p
 let out1 = v(out1p)-v(out1n)
 let out2 = v(out2p)-v(out2n)
