@@ -47,7 +47,7 @@ def main():
         print(f"{name}_ua = {columns[name][-1] * 1e6:.3f}")
     print(f"vcg_v = {columns['vcg'][-1]:.4f}")
     for name in ("bankkick", "repkick"):
-        print(f"{name}_v = {columns[name][-1]:.4f}")
+        print(f"{name}_v = {round(float(columns[name][-1]), 4) + 0.0:.4f}")
 
 
 if __name__ == "__main__":
