@@ -106,34 +106,54 @@ class Staircase:
         return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def top_deck(title, header, netlist, stairs, range_pwl="0", control=True):
+def top_deck(title, header, netlist, stairs, range_pwl="0", control=True, ramp_ns=0):
     """An ngspice deck of ewa_top on its bench sources, loads and kicks.
 
-    Without control the deck holds no analysis, for simulate_steps to run it.
+    Without control the deck holds no analysis, for simulate_steps to run it. With ramp_ns
+    the supply, the reference and the tuning inputs rise together from 0 over that time, to
+    the single step of stairs, the kicks follow the ramp and the supply current is written
+    beside the outputs as 'supply'.
     """
+    if ramp_ns:
+        if len(stairs.durations) != 1:
+            raise MeasureError("a supply ramp takes a staircase of one step")
+        ramp = f"{ramp_ns:.6g}n"
+        supply = f"pwl(0 0 {ramp} {{vdd}})"
+        reference = f"pwl(0 0 {ramp} 50u)"
+
+        def tuning(name):
+            return f"pwl(0 0 {ramp} {stairs.levels[name][0]:.6g})"
+    else:
+        supply, reference, tuning = "{vdd}", "50u", stairs.pwl
     kicks = "\n".join(
-        f"IK{k} 0 xdut.t{k}p pulse(0 100u {t}n 0.1n 0.1n 0.2n 1)" for k, t in zip(range(1, 5), KICKS_NS)
+        f"IK{k} 0 xdut.t{k}p pulse(0 100u {ramp_ns + t:.6g}n 0.1n 0.1n 0.2n 1)" for k, t in zip(range(1, 5), KICKS_NS)
     )
     loads = "\n".join(
         f"XCL{k}{s} out{k}{s} 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66" for k in range(1, 5) for s in "pn"
     )
+    saves = "v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)" + (" i(vdd)" if ramp_ns else "")
+    analysis = ""
+    if control:
+        analysis = CONTROL.format(stop=stairs.stop() * 1e9)
+        if ramp_ns:
+            analysis = analysis.replace("wrdata waves.txt out1 out2 out3 out4", "let supply = -i(vdd)\nwrdata waves.txt out1 out2 out3 out4 supply")
     return f"""* {title}
 .include {header}
 .include {netlist}
 .include {ROOT}/cells/ewa_top.sp
 
 * supply and reference
-VDD vdds 0 {{vdd}}
+VDD vdds 0 {supply}
 RDD vdds vdd 0.2
-IREF vdd iref 50u
+IREF vdd iref {reference}
 RREF vdd iref 1meg
 
 * tuning and range, 300 ohm sources
-VT1 vt1s 0 {stairs.pwl('vtune1')}
+VT1 vt1s 0 {tuning('vtune1')}
 RT1 vt1s vtune1 300
-VTI vtis 0 {stairs.pwl('vtune_in')}
+VTI vtis 0 {tuning('vtune_in')}
 RTI vtis vtune_in 300
-VT4 vt4s 0 {stairs.pwl('vtune4')}
+VT4 vt4s 0 {tuning('vtune4')}
 RT4 vt4s vtune4 300
 VRG rgs 0 {range_pwl}
 RRG rgs range 300
@@ -146,8 +166,8 @@ XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n
 * start-up kicks
 {kicks}
 
-.save v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)
-{CONTROL.format(stop=stairs.stop() * 1e9) if control else ""}.end
+.save {saves}
+{analysis}.end
 """
 
 
@@ -286,3 +306,12 @@ def simulate_steps(env, name, deck, stairs, go_on):
     finally:
         os.chdir(here)
         (folder / "run.log").write_text("".join(line + "\n" for line in spice.lines))
+
+
+def simulate_supply(env, name, deck):
+    """Runs a deck from top_deck with a supply ramp: (t, [out1..out4], supply current)."""
+    t, outputs = simulate(env, name, deck)
+    _, columns = wave.read_wrdata(env.folder / name / "waves.txt")
+    if "supply" not in columns:
+        raise MeasureError(f"{name}: the run wrote no supply current")
+    return t, outputs, columns["supply"]
