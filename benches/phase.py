@@ -35,15 +35,16 @@ PROBE_STEP = 0.01
 # runs ahead of these and the steps are fine near 45 degrees. Past 0.78 a coarse grid goes
 # on towards the stretch figure, and a run stops at its first unlocked step or once it
 # reaches SPAN_GOAL_DEG.
-SHARES = (0.0, 0.60, 0.65, 0.69, 0.72, 0.75, 0.78, 0.84, 0.90, 0.96, 1.02)
+SHARES = (0.60, 0.65, 0.69, 0.72, 0.75, 0.78, 0.84, 0.90, 0.96, 1.02)
 SPAN_GOAL_DEG = 60.0
 
 # No row reads a mismatch sample past its first step whose mean phase reaches 45 degrees.
 SPREAD_SPAN_DEG = 45.0
 
 # The slowest chain mode decays with about 12 ns a neper at small phase and slower near
-# the lock edge, so every step gets 100 ns before its last 20 ns are judged.
-STEER_NS = [100] * len(SHARES)
+# the lock edge, so every step gets 100 ns before its last 20 ns are judged. The first
+# starts from the operating point and gets 20 ns more for the oscillators to grow.
+STEER_NS = [120] + [100] * (len(SHARES) - 1)
 TRIM_NS = [100] * 5
 
 

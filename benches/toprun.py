@@ -166,6 +166,7 @@ XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n
 * start-up kicks
 {kicks}
 
+.option klu
 .save {saves}
 {analysis}.end
 """

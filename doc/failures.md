@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing the first-cut schematics, with its cause and the fix. Every figure is a schematic ngspice result with the kit's models. Where a bench is named, the figure is from that sign-off bench; the others come from one-off scratch decks run while designing, which are not kept.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is a schematic ngspice result with the kit's models. Where a bench is named, the figure is from that sign-off bench; the others come from one-off scratch decks run while designing, which are not kept.
 
 ## VCO and tank
 
@@ -40,6 +40,12 @@ Each entry is a failure met while designing the first-cut schematics, with its c
 
 **Mismatch of the bias outputs was 5.7%.** m = 10 without mult = 10 made the kit's mismatch term use one unit's area. Every repeated device now sets both.
 
+**Bias outputs stayed at zero for 30 ns after the supply ramp.** The ramp lifts vpg and vpc to near vdd, and 100 uA into about 6.5 pF of mirror gates took tens of nanoseconds to pull them down, so the outputs were up only at 65 to 70 ns (bias_startup bench, tt, first-cut cells). A self-releasing kick now pulls vpg and vpc down until a four-unit copy of the bank beats a 5 uA sink, the pfet reference runs at 200 uA and the vpc bias at eight times its old current. Every output is within 2% by 22.6 / 25.9 / 21.8 ns at tt / slow / fast.
+
+**The first kick overshot to 1.6 to 2.4 times the final current.** Its release detector fired about 1 ns late while vpg fell at 0.15 V/ns. Releasing at 12.5% of the copy's final current brings the overshoot to 1.1 to 1.35 times, for about 5 ns.
+
+**vnc came up slowly at slow, and a stiffer feed hurt the supply rejection.** With the larger cascodes vnc had a 45 ns time constant, and a 20 kohm feed into a 4/2.2 diode raised the mirror's supply sensitivity to 0.52% at slow. A 2/2.2 diode on the 20 kohm feed puts vnc near 1.07 V and keeps the sensitivity at 0.37% (slow) against 0.38% before.
+
 ## Replica
 
 **Cascode bias diodes too weak, folded branch starved, mirror in triode.** Each cost gain or phase margin at the slow corner and was fixed by resizing the bias diodes and the pfet source ratio.
@@ -48,9 +54,31 @@ Each entry is a failure met while designing the first-cut schematics, with its c
 
 **vcg took 190 to 260 ns to settle after a supply ramp.** The tail drained the folding nodes before the pfet sources were on, and the loop crossover was only 3 to 9 MHz. The tail is now fed from the pfet bias, most of the OTA current comes from a degenerated copy of the segment so the crossover tracks the corner, and a self-releasing start-up kick pulls the pfet bias down at power-up. vcg now settles within 2% in 24 to 45 ns. For about 5 ns at power-up the block draws up to 1.6 mA.
 
+**The replica released its kick before irep arrived.** Its ready sink is off without ibias, so vbcp floated up and vcg swung by 0.15 V and took 67 to 70 ns to settle at slow. vbcp is now fed from vbcn, and the kick pre-charges ibias, which carries 2 pF of sink gates and had made the leg currents lag irep by 10 ns. The mirror-gate tie then overdrove the mirror and left vcg 29% low at release, so it was removed and the mirror resized to 14/1.4. A slow tail of vbp (17 to 20 ns) went with a 50/2 diode, and a 12 x 12 um compensation MIM raises the crossover from 10.6 to 18.6 MHz to 15 to 28 MHz. vcg is now within 2% by 25.9 / 29.9 / 26.9 ns (bias_startup bench) with 62 to 83 degrees of phase margin (replica bench).
+
 ## Buffer
 
 **Input capacitance first read at half its value.** The AC source amplitude was left out of C = Im(I) / (w V). The follower loads each tank side with 12 to 13.5 fF.
+
+## Benches
+
+**The phase bench could not show a span past its last step.** Its staircase stopped at 0.78 of the probed coupling rate, so at slow, 2.4835 GHz, every step was still locked at 47 to 56 degrees and the span was the phase of the last step, not how far the array steers. The staircase now goes on over a coarse grid until its first unlocked step or 60 degrees. Because a run is only worth its steps up to there, the bench drives ngspice's shared library, stops at every step edge and ends the run once a step is unlocked, has reached 60 degrees or, for a mismatch sample, has reached 45 degrees.
+
+**The array bench's search steps failed the 0.1 MHz rule after 100 ns near 45 degrees.** The chain's slowest mode takes 18 to 20 ns a neper there at tt. The search steps only need a steady phase, so they use 0.5 MHz; the lock rule of the lock time is unchanged.
+
+**One aim step landed 2 degrees low at slow.** The sine law from a small-phase probe to 45 degrees does not hold with saturating couplers. A second aim step 10% lower lets the bench interpolate between the two nearest.
+
+**Real inductors in the bias start-up deck started the tanks from numerical noise near 75 ns.** That deck only judges the bias, so its inductors are their 1.92 ohm DC resistance.
+
+## Layout and extraction
+
+**Metal and well rules of the first drawing.** Magic's full rules flagged the m1 sheet that joined source and drain across whole varactor rows (met1.3b, wide metal), fingers more than 15 um from an n-tap (LU.3), via4 painted over the MIM subcell, tank pads below the met5 minimum area, and two fixed-capacitor plate strips too close on the axis (met4.2). Per-finger bridges with short links, an n-tap column every 25 fingers, via4 moved into the MIM cell, larger pads and one joined strip cleared each.
+
+**The varactor gate nodes picked up 198 fF to vtune.** Long source and drain straps beside the gate buses coupled each sub-bank side to vtune. Shorter straps and narrower buses bring it to 132 fF, and moving the tank lines 2 um apart cut tp to tn from 36 to 26 fF.
+
+**The drawn core tunes about 240 MHz lower at the top of the band.** The extraction adds about 0.4 pF to each tank node (247 fF to the two varactor gate nodes of its side, 50 to 80 fF to vss, 26 fF between tp and tn) and about 0.35 pF to each varactor gate node. Most of it comes with the devices: about 0.19 fF of poly-to-contact coupling a finger and about 60 fF of plate fringe on every 26 x 26 um MIM. The first-cut schematic had 46 MHz of margin at the top at slow, so the extracted core reads 2.4865 / 2.4213 / 2.5519 GHz at tt / slow / fast against 2.60 (ewa_core configuration, tuning bench). The banks and the fixed capacitance are resized with the layout's capacitance in the budget.
+
+**ext2spice counted the end dummies' diffusion twice.** Left to itself, ext2spice gives a node's whole diffusion area to one device, and where a device has source and drain on one node (the end dummies) it counted that diffusion again, about 11 um2 of extra p junction on each end tank against the layout's 15.08 um2. The end VCOs then ran about 7 MHz low, the inner trim read +7.7 mV against -0.3 mV on the schematic, and the extracted spread at tt read 6.15 degrees. With junctions distributed over the devices (ext2spice -d) the trim reads +0.9 mV and the spread 3.62 degrees (phase bench at tt on a scratch build of the extracted core with 12 x 12 um fixed MIMs).
 
 ## Tried and taken back
 
