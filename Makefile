@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout plot test unit signoff demo clean
+.PHONY: all setup build layout plot test unit signoff demo crossings clean
 
 all: test
 
@@ -35,17 +35,28 @@ plot: layout
 unit: build
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, so the drawn core's DRC, LVS and extraction fill
+# the cores that the phase bench's second wave leaves idle. Each one's report is printed
+# whole when it ends.
+RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+
 signoff: build
-	@for config in $(CONFIGS); do \
-		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+	@$(MAKE) --no-print-directory -j $(words $(RUNS)) --output-sync=target $(RUNS)
+
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 test: unit signoff
 
 # whole array at typical, steered, with its frequency, swings and phases
 demo: build
 	signoff sim signoff/eiswave.toml array --corner tt
+
+# each block's shortest bench at the crossings of the supply, temperature and process
+# ranges, outside CI; writes results/crossings.csv
+crossings: build
+	$(PYTHON) crossings/run.py
 
 clean:
 	rm -rf build
