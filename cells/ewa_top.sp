@@ -21,8 +21,9 @@ XB4 t4p t4n out4p out4n ibuf4 vdd vss ewa_buffer
 XBIAS vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
 XREP vdd vss irep range vcg vcg vcgf ewa_replica
 
-* estimated wiring
-* tank lines to the inductor ports and followers, gate lines across the core, follower outputs
+* estimated wiring outside the drawn core
+* tank lines from the core's edge to the inductor ports and followers, gate lines from the
+* replica to the core, follower outputs
 CW1P t1p vss 40f
 CW1N t1n vss 40f
 CW2P t2p vss 40f

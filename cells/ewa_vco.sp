@@ -37,7 +37,8 @@ XR2P g2p vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 XR2N g2n vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * fixed tank capacitance
-* sets the top of the band, so the varactor ratio is not spent above 2.7 GHz
-XCFP tp vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
-XCFN tn vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19
+* Sets the top of the band. 12 x 12 um leaves room for the 0.4 pF that the drawn core adds
+* to each tank node, which the 19 x 19 um of the schematic alone could not absorb.
+XCFP tp vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCFN tn vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 .ends ewa_vco

@@ -9,8 +9,8 @@ set subbanks {
 set finger_w 5
 set finger_l 0.25
 set res_w 1.41
-set fixed_w 19
-set fixed_l 19
+set fixed_w 12
+set fixed_l 12
 
 # pair, tail and couplers
 set pair_w 7
