@@ -29,11 +29,12 @@ TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
 
 # The probe detunes the ends of the middle level by 10 mV, about 12 to 17 degrees, where
 # the couplers are still nearly linear. The aim steps then go for 45 degrees by the sine
-# law less 7%, because the saturating couplers make the phase run ahead of it, and 10%
-# below that, so that the target lies between or near two steps.
+# law less 20% and 30%, because the saturating couplers make the phase run ahead of it,
+# and on the extracted core at slow 7% less already reached the lock edge. The target
+# then lies near or just past the two steps.
 PROBE_V = 0.010
 PROBE_NS = 80
-AIM_SHARES = (0.93 * math.sin(math.radians(PHASE_DEG)), 0.84 * math.sin(math.radians(PHASE_DEG)))
+AIM_SHARES = (0.80 * math.sin(math.radians(PHASE_DEG)), 0.70 * math.sin(math.radians(PHASE_DEG)))
 AIM_NS = [100, 70]
 
 # The probe and aim steps only need a steady phase, not the lock rule's 0.1 MHz: near
