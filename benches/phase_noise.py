@@ -2,12 +2,11 @@
 """Phase-noise bench figures: Leeson estimate at 1 MHz plus the FM terms of the tuning and bias paths.
 
 This is an estimate: ngspice has no periodic noise analysis, so the noise factor is taken from
-.noise at the balanced operating point, where both pair devices conduct, and the varactor
-channel loss that the quasi-static kit model leaves out is added as an extra tank conductance.
-The figure is the worst over the receiver band, 2.400 to 2.4835 GHz.
+.noise at the balanced operating point, where both pair devices conduct. The varactor loss that
+the kit model leaves out is in the netlist as ewa_varloss, so the tank conductance and its noise
+already hold it. The figure is the worst over the receiver band, 2.400 to 2.4835 GHz.
 """
 
-import math
 import os
 import pathlib
 import re
@@ -17,12 +16,10 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from eiswave import MeasureError, bench, leeson, measure, wave  # noqa: E402
-from startup import channel_conductance, resonance  # noqa: E402
+from eiswave import MeasureError, bench, leeson, measure, tank, tuning, wave  # noqa: E402
 
 OFFSET = 1e6
 TUNING_SOURCE = 300.0
-POINTS = ("0.5", "0.6", "0.7", "0.8", "0.9", "1.0", "1.1", "1.2", "1.3")
 BAND_HZ = (2.400e9, 2.4835e9)
 
 
@@ -35,8 +32,9 @@ def logged(log, label):
 
 def oscillation(path):
     t, columns = wave.read_wrdata(path)
-    tank = columns["tank"]
-    return measure.frequency(t, tank, t[-1] - 20e-9, t[-1]), measure.peak_amplitude(t, tank, t[-1] - 20e-9, t[-1])
+    tank_v = columns["tank"]
+    window = (t[-1] - 20e-9, t[-1])
+    return measure.frequency(t, tank_v, *window), measure.peak_amplitude(t, tank_v, *window)
 
 
 def main():
@@ -44,57 +42,64 @@ def main():
     temp = float(os.environ["SIGNOFF_TEMP"]) + 273.15
     kt = leeson.BOLTZMANN * temp
     log = (folder / "run.log").read_text(errors="replace")
+
+    # ngspice quotes the echoed list
+    found = re.search(r"# tuning points: ([0-9. ]+)", log)
+    if not found:
+        raise MeasureError("run.log holds no list of tuning points")
+    points = found.group(1).split()
+    volts = np.array([float(p) for p in points])
     r_gate = logged(log, "gate feed resistor")
-    s_vbg = max(logged(log, "vbg1 noise"), logged(log, "vbg2 noise")) ** 2
+    bias_noise = [logged(log, f"vbg{k} noise") for k in (1, 2)]
+    s_bias = max(bias_noise) ** 2
 
-    running = [oscillation(folder / f"pn_tran_{v}") for v in POINTS]
+    running = [oscillation(folder / f"pn_tran_{p}") for p in points]
     freqs = np.array([f for f, _ in running])
-    volts = np.array([float(v) for v in POINTS])
+    kvco = tuning.slopes(volts, freqs)
 
-    rows = []
-    for i in range(1, len(POINTS) - 1):
-        point = POINTS[i]
-
-        # loaded tank with the tail off
-        f_tank, g_loaded = resonance(folder / f"pn_tank_{point}")
-        f, columns = wave.read_wrdata(folder / f"pn_tank_{point}", scale="frequency")
-        dbdf = float(np.interp(f_tank, f, np.gradient(columns["yim"], f)))
-        g_channel = channel_conductance(f_tank)
-        g_tank = g_loaded + g_channel
-        q_loaded = f_tank * dbdf / (2 * g_tank)
+    figures = {name: [] for name in ("total", "leeson", "source", "gates", "bias", "kvco")}
+    inner_freqs = []
+    for i, point in enumerate(points[1:-1], start=1):
+        f_tank, g_tank, q_loaded = tank.loaded_q(*tank.read_admittance(folder / f"pn_tank_{point}"))
 
         # port noise current of the running core against 4kTG of the loaded tank
         i_noise2 = (logged(log, f"point {point} core noise") * logged(log, f"point {point} core conductance")) ** 2
-        factor = (i_noise2 + 4 * kt * g_channel) / (4 * kt * g_tank)
+        factor = i_noise2 / (4 * kt * g_tank)
 
         f0, amplitude = running[i]
-        kvco = abs(freqs[i + 1] - freqs[i - 1]) / (volts[i + 1] - volts[i - 1])
+        k = kvco[i - 1]
         intrinsic = leeson.leeson_dbc(OFFSET, f0, q_loaded, factor, amplitude**2 * g_tank / 2, temp)
 
-        # FM terms, each a bound: every gate feed acts on one bank side, so the four
-        # together count as one resistor of half the value at the full slope
-        fm_source = leeson.fm_noise_dbc(kvco, leeson.resistor_sv(TUNING_SOURCE, temp), OFFSET)
-        fm_gates = leeson.fm_noise_dbc(kvco, leeson.resistor_sv(r_gate, temp) / 2, OFFSET)
-        fm_bias = leeson.fm_noise_dbc(kvco, s_vbg, OFFSET)
+        # FM terms, each a bound. Every gate feed acts on one side of one bank, so all of
+        # them together count as one resistor of half the value at the full slope, and
+        # the gate biases, which share one string, as the noisiest of them at the full slope.
+        fm_source = leeson.fm_noise_dbc(k, leeson.resistor_sv(TUNING_SOURCE, temp), OFFSET)
+        fm_gates = leeson.fm_noise_dbc(k, leeson.resistor_sv(r_gate, temp) / 2, OFFSET)
+        fm_bias = leeson.fm_noise_dbc(k, s_bias, OFFSET)
         total = leeson.add_dbc(intrinsic, fm_source, fm_gates, fm_bias)
-        rows.append((f0, total))
+
+        inner_freqs.append(f0)
+        for name, value in zip(figures, (total, intrinsic, fm_source, fm_gates, fm_bias, k)):
+            figures[name].append(value)
         print(
-            f"# vtune {point} V: f0 {f0 / 1e9:.4f} GHz, Q {q_loaded:.2f}, Rp {1 / g_tank:.0f} ohm, F {factor:.2f}, "
-            f"swing {amplitude:.3f} V, Kvco {kvco / 1e9:.3f} GHz/V; Leeson {intrinsic:.1f}, source {fm_source:.1f}, "
-            f"gates {fm_gates:.1f}, bias {fm_bias:.1f}, total {total:.1f} dBc/Hz"
+            f"# vtune {point} V: f0 {f0 / 1e9:.4f} GHz (tank {f_tank / 1e9:.4f}), Q {q_loaded:.2f}, "
+            f"Rp {1 / g_tank:.0f} ohm, F {factor:.2f}, swing {amplitude:.3f} V, Kvco {k / 1e9:.3f} GHz/V; "
+            f"Leeson {intrinsic:.1f}, source {fm_source:.1f}, gates {fm_gates:.1f}, bias {fm_bias:.1f}, "
+            f"total {total:.1f} dBc/Hz"
         )
 
-    # worst over the band: points inside it and the band edges between points
-    rows.sort()
-    f_rows = np.array([f for f, _ in rows])
-    l_rows = np.array([l for _, l in rows])
-    if not (f_rows[0] <= BAND_HZ[0] and f_rows[-1] >= BAND_HZ[1]):
-        raise MeasureError(f"tuning points cover {f_rows[0] / 1e9:.4f} to {f_rows[-1] / 1e9:.4f} GHz, not the band")
-    inside = l_rows[(f_rows >= BAND_HZ[0]) & (f_rows <= BAND_HZ[1])]
-    edges = np.interp(BAND_HZ, f_rows, l_rows)
-    worst = max(list(inside) + list(edges))
-    print(f"# gate feed {r_gate:.0f} ohm, bias noise {math.sqrt(s_vbg) * 1e9:.2f} nV/rtHz")
-    print(f"l_1mhz_dbc = {worst:.2f}")
+    worst = tuning.band_worst(inner_freqs, figures, "total", BAND_HZ)
+    steepest = tuning.band_worst(inner_freqs, figures, "kvco", BAND_HZ)
+    print(f"# gate feed {r_gate:.0f} ohm, gate bias noise "
+          + " ".join(f"{v * 1e9:.2f}" for v in bias_noise) + " nV/rtHz")
+    print(f"# worst point {worst.freq_hz / 1e9:.4f} GHz, steepest {steepest.freq_hz / 1e9:.4f} GHz")
+    print(f"leeson_dbc = {worst.values['leeson']:.2f}")
+    print(f"fm_source_dbc = {worst.values['source']:.2f}")
+    print(f"fm_gates_dbc = {worst.values['gates']:.2f}")
+    print(f"fm_bias_dbc = {worst.values['bias']:.2f}")
+    print(f"kvco_at_worst_ghz_v = {worst.values['kvco'] / 1e9:.3f}")
+    print(f"kvco_peak_ghz_v = {steepest.values['kvco'] / 1e9:.3f}")
+    print(f"l_1mhz_dbc = {worst.values['total']:.2f}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 * eiswave phase_noise bench: Leeson estimate of one VCO from .noise, AC and transient
-.param vtune=1.1 acm=0 aca=0
+.param vtune=1.2 acm=0 aca=0
 
 * supply and reference
 VDD vdds 0 {vdd}
@@ -18,12 +18,14 @@ XMS4 ivcos3 ivcos3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd
 XMS5 ibufs2 ibufs2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMS3 ibufs ibufs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* VCO under test, biased for .noise and running in the transients; an inner one: one coupler with both sides on its own tank carries
-* the capacitance of its two couplers without their loss at zero phase
+* VCO under test, biased for .noise and running in the transients
+* An inner one: one coupler with both sides on its own tank carries the capacitance of its
+* two couplers without their loss at zero phase.
 XVCO tp tn vtune vbg1 vbg2 ivco vdd 0 ewa_vco
 XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer
+XLOSS tp tn ewa_varloss
 CWP tp 0 40f
 CWN tn 0 40f
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -36,6 +38,7 @@ XVCOA ap an vtune vbg1 vbg2 0 vdd 0 ewa_vco
 XKA ap an ap an vcg vcgf vdd ewa_coupler
 XLA ap an vdd ewa_inductor
 XBA ap an aoutp aoutn ibufa vdd 0 ewa_buffer
+XLOSSA ap an ewa_varloss
 CWAP ap 0 40f
 CWAN an 0 40f
 XCLAP aoutp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -50,7 +53,7 @@ XRG rg 0 0 sky130_fd_pr__res_high_po_1p41 l=4
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "# phase_noise bench: ewa_vco with ewa_inductor, ewa_buffer, ewa_coupler, ewa_bias and ewa_replica schematics"
+echo "# phase_noise bench: ewa_vco with ewa_inductor, ewa_buffer, ewa_coupler, ewa_bias, ewa_replica and ewa_varloss"
 
 * gate-feed value and bias noise at 1 MHz
 op
@@ -63,8 +66,10 @@ noise v(vbg2) iac lin 1 1meg 1meg
 let vbgnoise = onoise_spectrum
 echo "# vbg2 noise: $&vbgnoise V/rtHz"
 
-* tuning points across the band
-foreach vt 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3
+* tuning points across the band at every corner, 50 mV apart for the slope
+set points = ( 0.7 0.75 0.8 0.85 0.9 0.95 1.0 1.05 1.1 1.15 1.2 1.25 1.3 1.35 1.4 1.45 1.5 )
+echo "# tuning points: $points"
+foreach vt $points
   alterparam vtune=$vt
 
   * loaded tank, tail off

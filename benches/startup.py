@@ -12,24 +12,6 @@ from eiswave import MeasureError, bench, measure, tank, wave  # noqa: E402
 
 TUNINGS = ("0", "0.5", "1")
 
-# Varactor channel loss at a low overdrive, as a bound, with the ewa_vco schematic's
-# fixed capacitance and series MIM per side.
-L_HALF = 1.5e-9
-C_FIXED = 1.1e-12
-C_MIM = 5.4e-12
-MOBILITY = 70e-4
-OVERDRIVE = 0.3
-VARACTOR_L = 0.25e-6
-
-
-def channel_conductance(f0):
-    return tank.channel_conductance(f0, L_HALF, C_FIXED, C_MIM, MOBILITY, OVERDRIVE, VARACTOR_L)
-
-
-def resonance(path):
-    f, columns = wave.read_wrdata(path, scale="frequency")
-    return tank.resonance(f, columns["yre"], columns["yim"])
-
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -40,8 +22,7 @@ def main():
     a = -float(found.group(1))
     margins = []
     for tuning in TUNINGS:
-        f0, g_loaded = resonance(folder / f"ac_{tuning}")
-        g_tank = g_loaded + channel_conductance(f0)
+        f0, g_tank = tank.resonance(*tank.read_admittance(folder / f"ac_{tuning}"))
         if a <= 0 or g_tank <= 0:
             raise MeasureError(f"tuning {tuning}: a = {a:.4g} S, G = {g_tank:.4g} S cannot give a margin")
         margins.append(a / g_tank)

@@ -22,6 +22,7 @@ XVCO tp tn vtune vbg1 vbg2 ivco vdd 0 ewa_vco
 XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer
+XLOSS tp tn ewa_varloss
 CWP tp 0 40f
 CWN tn 0 40f
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -40,6 +41,7 @@ XVCOA ap an vtune vbg1 vbg2 0 vdd 0 ewa_vco
 XKA ap an ap an vcg vcgf vdd ewa_coupler
 XLA ap an vdd ewa_inductor
 XBA ap an aoutp aoutn ibufa vdd 0 ewa_buffer
+XLOSSA ap an ewa_varloss
 CWAP ap 0 40f
 CWAN an 0 40f
 XCLAP aoutp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -50,7 +52,7 @@ IAC an ap dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-echo "# startup bench: ewa_vco with ewa_inductor, ewa_buffer, ewa_coupler, ewa_bias and ewa_replica schematics"
+echo "# startup bench: ewa_vco with ewa_inductor, ewa_buffer, ewa_coupler, ewa_bias, ewa_replica and ewa_varloss"
 
 * pair conductance from a 10 mV DC step
 alterparam vd=0.005

@@ -63,35 +63,40 @@ XPR sr vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=5 mult=5 ad=2.32 as=2.
 XPRC irep vpc sr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * varactor gate biases
-* vbg1 and vbg2 still hang on a pfet diode and resistor string to vss, now at about 1 mA.
-* At that current the string alone gives 2.0 nV/rtHz on vbg1 and 1.0 nV/rtHz on vbg2 at
-* 1 MHz (slow, 85 C), and a sink under the diode would only add its own noise. Tracking is
-* unchanged, with vbg1 moving about 0.6 V and vbg2 about 0.1 V per volt of vdd.
-* six 26/1 units at the density of the old 28/1 at 180 uA
-XPG vbg1 vbg1 vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 nf=1 m=6 mult=6 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* one 300 ohm unit over six in parallel puts vbg2 at one seventh of vbg1
-* The six are separate instances because ngspice does not pass m down into the kit resistor.
-XRA vbg1 vbg2 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB1 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB2 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB3 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB4 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB5 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRB6 vbg2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+* 3:2:3 divider from vdd, so vbg1 = 3/8 and vbg2 = 5/8 of the supply, 1.5 mA in all.
+* The upper part is two equal branches of 300 ohm units. Branch A holds vbg2, and branch B
+* has its own 5/8 node, s1, which moves with vbg1 alone and lets the power-up sink sense
+* vbg1 at the same level as vbg2. vbg1 sees 280 ohm, vbg2 460 ohm.
+XRA1 vdd va1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA2 va1 va2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA3 va2 vbg2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA4 vbg2 va4 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA5 va4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRB1 vdd vb1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRB2 vb1 vb2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRB3 vb2 s1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRB4 s1 vb4 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRB5 vb4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL1A vbg1 vl1a vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2A vl1a vl2a vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3A vl2a vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL1B vbg1 vl1b vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2B vl1b vl2b vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3B vl2b vss vss sky130_fd_pr__res_high_po_5p73 l=4
 
-* power-up sink on vbg1
+* power-up sinks on vbg1 and vbg2
 * The supply ramp lifts every varactor gate through its MIMs, and the charge comes back
-* through the gate resistors into vbg1 and vbg2. With the diode cut off the string sinks
-* it through only 350 ohm, which took about 200 ns. So for 20 to 40 ns after the ramp a
-* flipped voltage follower holds vbg1 on a scaled copy of the string, and then every
-* device below is switched off and carries no current.
+* through the gate feeds into the taps. The divider alone would take about 100 ns to
+* recover. So while hold is high, for about 30 ns after a fast ramp, an OTA with its own
+* nfet sink holds each tap on a quiet copy of the divider. Then the OTAs and sinks are off
+* and carry no current.
 
 * ramp detector
-* 45 ns time constant, so pulse reaches 1.5 to 1.7 V on a 10 ns ramp but stays under
-* 0.1 V on a 1 us ramp, where the string is fast enough alone
+* 58 ns time constant, so pulse reaches about 1.6 V on a 10 ns ramp but only 0.1 V on a
+* 1 us ramp, where the divider is fast enough alone
 XCDET1 vdd pulse sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDET2 vdd pulse sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XRDET pulse vss vss sky130_fd_pr__res_high_po_0p35 l=11
+XRDET pulse vss vss sky130_fd_pr__res_high_po_0p35 l=15
 * minimum inverters, hold stays high until pulse decays to about half of vdd
 XPINV1 pulseb pulse vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNINV1 pulseb pulse vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -100,34 +105,42 @@ XNINV2 hold pulseb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 
 XPINV3 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XNINV3 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* copy of the string
-* one diode unit, a sixth of XPG, with its own gate on copy
-XPCOPY copy copy vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=1 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
-* 3/4 copy feeds the level shift
-XPSHIFT shift copy vdd vdd sky130_fd_pr__pfet_01v8 w=19.5 l=1 nf=1 ad=5.655 as=5.655 pd=39.58 ps=39.58
-* vbg1 plus one vgs for the follower
-XNSHIFT shift shift copy vss sky130_fd_pr__nfet_01v8 w=60 l=1 nf=1 ad=17.4 as=17.4 pd=120.58 ps=120.58
-* The shift current lands on copy too, so four string units stand in for the seven that
-* XPCOPY alone would need, and copy sits at the vbg1 operating point.
-XRC1 copy copy1 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRC2 copy1 copy2 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRC3 copy2 copy3 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRC4 copy3 copyb vss sky130_fd_pr__res_high_po_5p73 l=4
-* about 1 % of the copy string while on
-XNCOPY copyb hold vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* holds copy at vdd when idle, which turns off the three pfets gated by it
-XPCOPYOFF copy hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* reference, 5/8 of vdd from 5 kohm units, 45 uA
+XRR1 vdd vr1 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR3 vr2 ref vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR4 ref vr4 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR5 vr4 vr5 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR6 vr5 vr6 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR7 vr6 vr7 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRR8 vr7 vr8 vss sky130_fd_pr__res_high_po_0p35 l=4
+XRRT vr8 vss vss sky130_fd_pr__res_high_po_5p73 l=1
 
-* follower
-* 25 rather than 26 um makes up for its higher drain voltage
-XPSRC sink copy vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-* 4/3 of XNSHIFT at 4/3 of its current, source on vbg1
-XNFOL sink shift vbg1 vss sky130_fd_pr__nfet_01v8 w=80 l=1 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58
-* takes the gate charge, 7 to 9 mA at the end of the ramp
-XNSINK vbg1 sink vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* The sink and shift nodes are pulled down one inverter after the copy is turned off. Pulled
-* down first, the shift node would cut XNFOL while XPSRC still runs, and the sink would
-* dip vbg1. Long devices keep the reverse current through XNFOL small while shift falls.
-XNSINKOFF sink holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNSHIFTOFF shift holdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vbg2 sink
+XN2A d2a vbg2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2B d2b ref t2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN2T t2 hold t2r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR2T t2r vss vss sky130_fd_pr__res_high_po_0p35 l=6
+XP2A d2a d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2B d2b d2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2O o2 d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP2M m2 d2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN2M m2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2O o2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN2S vbg2 o2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN2R o2 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbg1 sink, sensing vbg1 through s1
+XN1A d1a s1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN1B d1b ref t1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN1T t1 hold t1r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1T t1r vss vss sky130_fd_pr__res_high_po_0p35 l=6
+XP1A d1a d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1B d1b d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1O o1 d1a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XP1M m1 d1b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XN1M m1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1O o1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XN1S vbg1 o1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XN1R o1 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ewa_bias

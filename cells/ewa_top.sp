@@ -21,6 +21,12 @@ XB4 t4p t4n out4p out4n ibuf4 vdd vss ewa_buffer
 XBIAS vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
 XREP vdd vss irep range vcg vcg vcgf ewa_replica
 
+* estimated varactor loss, one element across each tank
+XLOSS1 t1p t1n ewa_varloss
+XLOSS2 t2p t2n ewa_varloss
+XLOSS3 t3p t3n ewa_varloss
+XLOSS4 t4p t4n ewa_varloss
+
 * estimated wiring
 * tank lines to the inductor ports and followers, gate lines across the core, follower outputs
 CW1P t1p vss 40f

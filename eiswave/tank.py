@@ -1,12 +1,14 @@
-"""Tank figures from AC sweeps: resonance, loaded conductance and varactor channel loss."""
+"""Tank figures from AC sweeps of the differential admittance."""
 
 from __future__ import annotations
 
-import math
+import os
 
 import numpy as np
 
-from eiswave import MeasureError
+from eiswave import MeasureError, wave
+
+__all__ = ["resonance", "loaded_q", "read_admittance"]
 
 
 def resonance(f, g, b) -> tuple[float, float]:
@@ -15,35 +17,46 @@ def resonance(f, g, b) -> tuple[float, float]:
     ``f``, ``g`` and ``b`` are a swept frequency and the real and imaginary parts of the
     differential admittance.  Both results are interpolated between sweep points.
     """
-    f, g, b = (np.asarray(x, dtype=float) for x in (f, g, b))
-    if f.ndim != 1 or f.size < 2 or g.shape != f.shape or b.shape != f.shape:
-        raise MeasureError("resonance needs three 1-D arrays of one length, at least 2 points")
-    rising = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
-    if rising.size == 0:
-        raise MeasureError(f"no resonance between {f[0]:.4g} and {f[-1]:.4g} Hz")
-    i = rising[0]
+    f, g, b = _admittance(f, g, b)
+    i = _rising_zero(f, b)
     w = -b[i] / (b[i + 1] - b[i])
     return float(f[i] + w * (f[i + 1] - f[i])), float(g[i] + w * (g[i + 1] - g[i]))
 
 
-def channel_conductance(f0, l_half, c_fixed, c_mim, mobility, overdrive, length) -> float:
-    """Differential conductance that the varactor channels add to the tank at f0.
+def loaded_q(f, g, b) -> tuple[float, float, float]:
+    """Resonance, conductance there and loaded Q, as (f0, G, Q).
 
-    The quasi-static kit model has no channel resistance.  Its series resistance gives the
-    varactor Q = 12 mu Vov / (omega L^2).  Each side's branch is the varactor in series with
-    the MIM, so with Cser the branch and Cv the varactor it loads the side by
-    G = omega Cser^2 / (Cv Q), and the two sides in series halve that.  ``l_half`` is the
-    inductance of one side, ``c_fixed`` the fixed capacitance of one side and ``c_mim`` the
-    series MIM of one side, all in SI units.
+    Q is (f0 / 2G) dB/df at f0, which is omega0 C / G for a parallel RLC.  The slope is
+    that of the sweep interval holding the zero, so the sweep must be fine enough for
+    dB/df to be steady over one step.
     """
-    for name, value in (("f0", f0), ("l_half", l_half), ("c_mim", c_mim), ("mobility", mobility),
-                        ("overdrive", overdrive), ("length", length)):
-        if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{name} must be positive, got {value!r}")
-    omega = 2 * math.pi * f0
-    q_channel = 12 * mobility * overdrive / (omega * length**2)
-    branch = min(max(1 / (omega**2 * l_half) - c_fixed, 0.0), 0.9 * c_mim)
-    if branch == 0.0:
-        return 0.0
-    varactor = branch * c_mim / (c_mim - branch)
-    return omega * branch**2 / (varactor * q_channel) / 2
+    f, g, b = _admittance(f, g, b)
+    f0, g0 = resonance(f, g, b)
+    if g0 <= 0:
+        raise MeasureError(f"conductance {g0:.4g} S at {f0:.6g} Hz: the tank is not lossy, no Q")
+    i = _rising_zero(f, b)
+    slope = (b[i + 1] - b[i]) / (f[i + 1] - f[i])
+    return f0, g0, float(f0 * slope / (2 * g0))
+
+
+def read_admittance(path: str | os.PathLike) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """Frequency, conductance and susceptance from a wrdata table with columns yre and yim."""
+    f, columns = wave.read_wrdata(path, scale="frequency")
+    for name in ("yre", "yim"):
+        if name not in columns:
+            raise MeasureError(f"{path}: no column {name}")
+    return f, columns["yre"], columns["yim"]
+
+
+def _admittance(f, g, b):
+    f, g, b = (np.asarray(x, dtype=float) for x in (f, g, b))
+    if f.ndim != 1 or f.size < 2 or g.shape != f.shape or b.shape != f.shape:
+        raise MeasureError("resonance needs three 1-D arrays of one length, at least 2 points")
+    return f, g, b
+
+
+def _rising_zero(f, b) -> int:
+    rising = np.nonzero((b[:-1] < 0) & (b[1:] >= 0))[0]
+    if rising.size == 0:
+        raise MeasureError(f"no resonance between {f[0]:.4g} and {f[-1]:.4g} Hz")
+    return int(rising[0])
