@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review and rows 11 to 14 from the second. Figures are schematic results from the sign-off run of commit 1d68465, by the bench the last column names, unless a row says otherwise.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, and rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,58 @@ The plan was reviewed before design by readers who had only the requirements and
      - medium
      - The phase bench first finds the common tuning for 2.400 GHz and for 2.4835 GHz at each corner, detunes the ends by equal and opposite frequencies from the measured tuning curve, steers at both LOs and reports the worse.
      - phase bench
+   * - 15
+     - The phase bench's staircase stopped at 0.78 of the probed coupling rate, so the span was the phase of its last step. At slow, 2.4835 GHz, every step was still locked at 47 to 56 degrees, and the 60 degree stretch figure could never be shown. Extending every staircase to the lock edge would cost about 2.8 us a run, because settling grows without bound near the edge.
+     - high
+     - Past 0.78 the staircase goes on over a coarse grid (0.84 to 1.02) until its first unlocked step or 60 degrees, and the span stays the phase reached while locked. The bench runs ngspice as a shared library and stops a run at the step edge where that is decided. A mismatch sample stops at its first step whose mean phase reaches 45 degrees, which is the last step any row reads. The exact lock edge is left to the lock-range sweep outside CI.
+     - phase bench (steps and where each run stopped are printed), phase_span_wide
+   * - 16
+     - The array bench ran outside the receiver band (2.352 GHz at tt at its fixed 1.1 V) and at a steering that moved with the corner (about 34 degrees at tt and 50 at slow from a fixed 17 mV).
+     - medium
+     - The array bench is a command bench. At each corner it finds the common tuning for 2.44 GHz, probes the coupling, aims two steps at 45 degrees and interpolates, then runs the whole circuit from the 10 ns supply ramp at that tuning. The lock rule is unchanged.
+     - array bench (LO, detuning and phases printed)
+   * - 17
+     - Bias start-up used a third of the lock budget: the tails reached full current only near 55 ns at tt.
+     - medium
+     - Self-releasing kicks in the mirror bank and the replica, a stronger pfet reference and cascode bias. On the schematic core every mirror output is within 2% by 22.6 / 25.9 / 21.8 ns and vcg by 25.9 / 29.9 / 26.9 ns at tt / slow / fast. The drawn core adds about 0.23 pF of wiring to vcg, much of it coupled to vcgf and vdd, and vcg then settles by 41 to 52 ns, so the project's own row of 30 ns is missed on the extracted core and the gate lines are being shielded.
+     - bias_startup bench (row bias_startup_time), array bench
+   * - 18
+     - Phase noise misses through FM: the two staggered banks leave a peaked C-V, with a Kvco of 0.78 to 1.04 GHz/V at the LO at slow against an average of 0.36 GHz/V, and the range has 140 to 280 MHz of surplus at its low end.
+     - high
+     - More staggered sub-banks and a trimmed range, with the three FM terms printed as their own figures.
+     - phase_noise and tuning benches
+   * - 19
+     - The varactor channel loss was added only to the startup and phase_noise figures, so the array, phase and range benches ran lossless varactors.
+     - medium
+     - One estimate element beside the wire loads of every bench that simulates a tank, with the poly gate resistance of the drawn fingers.
+     - every bench with a tank
+   * - 20
+     - The phase-noise script took its tank arithmetic from the startup script.
+     - low
+     - Shared arithmetic moved into eiswave, with tests.
+     - tests of eiswave
+   * - 21
+     - The CPU budget counted 16 CPU minutes a run for the extracted phase bench, 32 minutes of wall time for its two waves alone, and left out the drawn core's configuration, the new array bench and any crossing kept as a row.
+     - high
+     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The two configurations run side by side. The README records each bench's CPU minutes.
+     - CI wall time in the README
+   * - 22
+     - Faster settling by stronger coupling doubles the inner-tank coupling loss, raises the end-to-inner amplitude ratio from 1.07 to about 1.13 and the spread with it.
+     - medium
+     - Not used. Steps stay at 100 ns and the coupling is unchanged.
+     - phase bench (amplitude_ratio)
+   * - 23
+     - Once the core's extracted key is set, signoff extract returns the project's own file, so a stale or thinned merged netlist could still pass the half-capacitance check.
+     - medium
+     - make layout goes from the layout script through the project's own flat Magic run to the merged netlist on every build. The merge script has tests for kept capacitance, device count and m equal to mult, and the planted layout fault (an end dummy drawn without its mirror) is caught by LVS.
+     - tests/test_merge.py, fault dummy_unmirrored
+   * - 24
+     - The phase and range command benches would keep simulating the schematic core, because their cell lists left out ewa_core and their deck writer included cells/ewa_core.sp itself.
+     - medium
+     - ewa_core is in every command bench's cell list, the deck writer no longer includes it, every bench that holds the core fails when the sign-off netlist has no ewa_core, and prints the header of the netlist it got (extracted or schematic).
+     - tests of eiswave.bench, every bench log
+   * - 25
+     - ext2spice gave a node's whole diffusion area to one device and counted the end dummies' shared diffusion twice, so the extracted end tanks carried about 11 um2 of extra p junction. The extracted trim read +7.7 mV and the spread 6.15 degrees at tt.
+     - high
+     - The extraction distributes junction areas over the devices of each node (ext2spice -d). The trim reads +0.9 mV and the spread 3.62 degrees (phase bench at tt, scratch build of the extracted core).
+     - phase bench on the extracted core
