@@ -125,12 +125,22 @@ foreach bank $subbanks {
 device mim_fixed cap_mim_m3_1 w $fixed_w l $fixed_l
 via via4 [expr {$plate_x - 1.6}] [expr {-$fixed_l / 2.0 + 1.0}] [expr {$plate_x + 1.6}] [expr {$fixed_l / 2.0 - 1.0}]
 
-# Sub-bank geometry across the x axis of a half, outer edge at x = 0
+# Sub-bank geometry across the x axis of a half, outer edge at x = 0.
+# From the edge: the vdd trunk, then the vbg trunks in reverse bank order, each with a
+# vss shield on its outer side. Bank 1 sits lowest and has the shortest trunk, so no
+# feed crosses another bank's trunk.
 set banks [llength $subbanks]
 proc trunk_x {index} {
-    return [expr {0.5 + 2.0 * $index}]
+    global banks
+    if {$index == 0} {
+        return 0.5
+    }
+    return [expr {0.5 + 4.0 * ($banks - $index + 1)}]
 }
-set trunk_end [trunk_x [expr {$banks + 1}]]
+proc shield_x {index} {
+    return [expr {[trunk_x $index] - 2.0}]
+}
+set trunk_end [expr {[trunk_x 1] + 2.0}]
 set res_half 0
 set index 0
 foreach bank $subbanks {
@@ -294,6 +304,7 @@ set half_h [expr {$y - 1.2}]
 rect m2 [trunk_x 0] 0 [expr {[trunk_x 0] + 1.0}] $half_h
 for {set i 1} {$i <= $banks} {incr i} {
     rect m2 [trunk_x $i] 0 [expr {[trunk_x $i] + 1.0}] [expr {$top($i) - 1.0}]
+    rect m2 [shield_x $i] 0 [expr {[shield_x $i] + 1.0}] [expr {$top($i) - 1.0}]
 }
 rect m2 $vtune_x 0 [expr {$vtune_x + 1.0}] $half_h
 foreach strap $tank_straps {
@@ -418,7 +429,8 @@ set tail_half $half
 lassign [extent tail] x1 y1 x2 y2
 set fixed_unit [expr {$fixed_w + 1.86}]
 set centre_w [expr {max(2 * $fixed_unit + 0.2, $x2 - $x1) + 2.0}]
-set gap 12.0
+# the gap holds a coupler, whose gate lines run 2 um inside it
+set gap 16.0
 set vco_pitch [expr {2 * $half_w + $centre_w + $gap}]
 set base 1.0
 set halves_top [expr {$base + $half_h}]
@@ -442,12 +454,11 @@ foreach strap $tank_straps {
     strap_to [expr {$tx - $half_x}] $halves_top $tp_line
     strap_to [expr {$half_x - $tx}] $halves_top $tn_line
 }
-foreach x [list [trunk_x 0] $vtune_x] {
-    rect m2 [expr {$x - $half_x}] 0 [expr {$x + 1.0 - $half_x}] $base
-    rect m2 [expr {$half_x - $x - 1.0}] 0 [expr {$half_x - $x}] $base
-}
+set trunks [list [trunk_x 0] $vtune_x]
 for {set i 1} {$i <= $banks} {incr i} {
-    set x [trunk_x $i]
+    lappend trunks [trunk_x $i] [shield_x $i]
+}
+foreach x $trunks {
     rect m2 [expr {$x - $half_x}] 0 [expr {$x + 1.0 - $half_x}] $base
     rect m2 [expr {$half_x - $x - 1.0}] 0 [expr {$half_x - $x}] $base
 }
@@ -496,7 +507,7 @@ foreach line [list $tn_line $tp_line] {
 # Devices from the top: n coarse, n fine, p coarse, p fine, each with its left
 # diffusion on the left VCO's line and its right one on the right VCO's.
 # A dummy has both sides on the right VCO's lines, through extensions of them.
-set gate_x 2.0
+set gate_x 5.9
 set stub {n {3.0 3.8} p {4.4 5.2}}
 proc draw_coupler {cell coarse fine dummy} {
     global coupler_l halves_top tn_line tp_line gate_x stub
@@ -510,6 +521,7 @@ proc draw_coupler {cell coarse fine dummy} {
     set y $halves_top
     set index 0
     set lowest {}
+    set line_top {}
     foreach {tank w gate} $devices {
         set half [expr {$w / 2.0}]
         set y [expr {$y - $half - 0.9}]
@@ -529,16 +541,15 @@ proc draw_coupler {cell coarse fine dummy} {
         }
         dict set lowest $tank [expr {$y - $half + 0.14}]
 
-        # gate at both ends over to its line
+        # gate at both ends over to its line, on m1
         set line_x [expr {$gate eq "vcg" ? -$gate_x : $gate_x}]
         foreach sign {-1 1} {
-            set y1 [expr {$y + $sign * ($half + 0.2)}]
-            set y2 [expr {$y + $sign * ($half + 0.9)}]
-            rect m1 -0.145 $y1 0.145 $y2
-            via via1 -0.13 [expr {$y + $sign * ($half + 0.58)}] 0.13 [expr {$y + $sign * ($half + 0.84)}]
-            rect m2 0 [expr {$y + $sign * ($half + 0.52)}] $line_x [expr {$y + $sign * ($half + 0.9)}]
+            rect m1 -0.145 [expr {$y + $sign * ($half + 0.2)}] 0.145 [expr {$y + $sign * ($half + 0.9)}]
+            rect m1 0 [expr {$y + $sign * ($half + 0.52)}] $line_x [expr {$y + $sign * ($half + 0.9)}]
         }
-        if {![info exists top_gate]} {set top_gate [expr {$y + $half + 0.9}]}
+        if {![dict exists $line_top $gate]} {
+            dict set line_top $gate [expr {$y + $half + 0.9}]
+        }
         set y [expr {$y - $half - 0.9 - 0.3}]
     }
 
@@ -554,8 +565,14 @@ proc draw_coupler {cell coarse fine dummy} {
     rect nwell -1.4 [expr {$tap_y - 0.2}] 1.4 [expr {$top + 0.2}]
     via via1 -0.3 [expr {$tap_y + 0.12}] 0.3 [expr {$tap_y + 0.38}]
     rect m2 -0.4 0 0.4 [expr {$tap_y + 0.44}]
-    rect m2 [expr {-$gate_x - 0.3}] 0 [expr {-$gate_x + 0.3}] $top_gate
-    rect m2 [expr {$gate_x - 0.3}] 0 [expr {$gate_x + 0.3}] $top_gate
+
+    # Gate lines run on m1 just outside the tank stubs (m3, x = 0.44 to 5.2 beside
+    # every device). Under the stubs a line couples about 6 fF to the tanks, and a
+    # shield there doubles the line's capacitance.
+    foreach {gate sign} {vcg -1 vcgf 1} {
+        set x [expr {$sign * $gate_x}]
+        rect m1 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [dict get $line_top $gate]
+    }
 
     # stubs up to the lines
     foreach {tank line} [list n $tn_line p $tp_line] {
@@ -586,59 +603,150 @@ for {set k 1} {$k <= 3} {incr k} {
 place dummy [expr {$centre(1) - $vco_pitch / 2}] 0
 place dummy [expr {$centre(4) + $vco_pitch / 2}] 0 h
 
-# buses on m3, from the top; the lines come down on m2
-set names [list vtune]
+# Bus channel below the core. vcg comes first, on m4 with no metal under it, because
+# the replica's settling after power-up slows with every fF on vcg. The other buses
+# follow on m3: vss, vdd, the tuning line, the varactor biases and vcgf, with a vss
+# shield between every two signal buses. The shields join the vss bus through end bars
+# and every vss drop.
+set rows [list vcg vss vdd vtune]
 for {set i 1} {$i <= $banks} {incr i} {
-    lappend names vbg$i
+    lappend rows vbg$i
 }
-lappend names vcg vcgf vdd vss
-set y -0.6
-foreach name $names {
-    set height [expr {$name in {vdd vss} ? 3.0 : 1.5}]
+lappend rows vcgf
+
+# layer, height and clearance of each row
+set row_shape {vcg {m4 0.6 2.5} vcgf {m3 0.5 2.5} vdd {m3 3.0 0.8} vss {m3 3.0 0.8}}
+set shields {}
+set y -2.0
+foreach name $rows next [lrange $rows 1 end] {
+    set shape {m3 1.2 0.8}
+    if {[dict exists $row_shape $name]} {
+        set shape [dict get $row_shape $name]
+    }
+    lassign $shape layer height space
+    if {$name ne "vcg"} {
+        set y [expr {$y - $space}]
+    }
     set bus($name) [list [expr {$y - $height}] $y]
-    set y [expr {$y - $height - 0.6}]
+    set bus_layer($name) $layer
+    set y [expr {$y - $height - $space}]
+    if {"vss" ni [list $name $next] && $next ne ""} {
+        lappend shields [list [expr {$y - 0.6}] $y]
+        set y [expr {$y - 0.6}]
+    }
 }
 set bottom [expr {$y - 0.4}]
-set left [expr {$centre(1) - $vco_pitch / 2 - 6.0}]
-set right [expr {$centre(4) + $vco_pitch / 2 + 6.0}]
+set lowest_shield [lindex $shields end 0]
+set left [expr {$centre(1) - $vco_pitch / 2 - 8.0}]
+set right [expr {$centre(4) + $vco_pitch / 2 + 8.0}]
 
-proc drop {name x1 x2} {
-    global bus
-    lassign $bus($name) y1 y2
-    rect m2 $x1 $y2 $x2 0
-    rect m2 $x1 $y1 $x2 $y2
-    via via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.2}] [expr {$x2 - 0.1}] [expr {$y2 - 0.2}]
+proc vss_drop {x1 x2} {
+    global bus shields lowest_shield
+    rect m2 $x1 $lowest_shield $x2 0
+    foreach row [list {*}$shields $bus(vss)] {
+        lassign $row y1 y2
+        via via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    }
+}
+
+# A signal drop runs on m1 under a vss cover on m2, so it couples to vss and not to the
+# buses it passes. A drop from a VCO leaves the core on m2 and turns down to m1 above
+# the channel. A gate line arrives on m1, and vcg, which passes no other bus, needs no
+# cover. With no name the drop ends at the bottom edge, where the caller labels it.
+proc signal_drop {x1 x2 name {from m2} {covered 1}} {
+    global bus bus_layer shields bottom
+    if {$from eq "m2"} {
+        rect m2 $x1 -1.06 $x2 0
+        via via1 [expr {$x1 + 0.1}] -1.0 [expr {$x2 - 0.1}] -0.4
+        set top -0.4
+        set cover_top -1.5
+        set margin 0.5
+    } else {
+        set top 0
+        set cover_top -0.6
+        set margin 0.25
+    }
+    set xc [expr {($x1 + $x2) / 2.0}]
+    set half [expr {max(0.2, ($x2 - $x1) / 2.0 - 0.1)}]
+    if {$name eq ""} {
+        set end $bottom
+        via via1 [expr {$xc - $half}] [expr {$bottom + 0.1}] [expr {$xc + $half}] [expr {$bottom + 0.6}]
+        set cover_bottom [expr {$bottom + 1.0}]
+    } else {
+        lassign $bus($name) end y2
+        set yc [expr {($end + $y2) / 2.0}]
+        set rise [expr {max(0.2, ($y2 - $end) / 2.0 - 0.2)}]
+        stack 1 [string index $bus_layer($name) 1] [expr {$xc - $half}] [expr {$yc - $rise}] [expr {$xc + $half}] [expr {$yc + $rise}]
+        set cover_bottom [expr {$y2 + 0.3}]
+    }
+    rect m1 $x1 $end $x2 $top
+    if {!$covered} {
+        return
+    }
+
+    # cover, tied to every vss row it passes
+    set c1 [expr {$x1 - $margin}]
+    set c2 [expr {$x2 + $margin}]
+    rect m2 $c1 $cover_bottom $c2 $cover_top
+    foreach row [list {*}$shields $bus(vss)] {
+        lassign $row y1 y2
+        if {$y1 >= $cover_bottom && $y2 <= $cover_top} {
+            via via2 [expr {$c1 + 0.1}] [expr {$y1 + 0.1}] [expr {$c2 - 0.1}] [expr {$y2 - 0.1}]
+        }
+    }
 }
 
 for {set k 1} {$k <= 4} {incr k} {
     set c $centre($k)
     foreach sign {-1 1} {
-        set outer [expr {$c + $sign * ($half_x - [trunk_x 0] - 0.5)}]
-        drop vdd [expr {$outer - 0.5}] [expr {$outer + 0.5}]
+        set x [expr {$c + $sign * ($half_x - [trunk_x 0] - 0.5)}]
+        signal_drop [expr {$x - 0.5}] [expr {$x + 0.5}] vdd
         for {set i 1} {$i <= $banks} {incr i} {
             set x [expr {$c + $sign * ($half_x - [trunk_x $i] - 0.5)}]
-            drop vbg$i [expr {$x - 0.5}] [expr {$x + 0.5}]
+            signal_drop [expr {$x - 0.5}] [expr {$x + 0.5}] vbg$i
+            set x [expr {$c + $sign * ($half_x - [shield_x $i] - 0.5)}]
+            vss_drop [expr {$x - 0.5}] [expr {$x + 0.5}]
         }
         set inner($k,$sign) [expr {$c + $sign * ($half_x - $vtune_x - 0.5)}]
-        drop vtune [expr {$inner($k,$sign) - 0.5}] [expr {$inner($k,$sign) + 0.5}]
+        signal_drop [expr {$inner($k,$sign) - 0.5}] [expr {$inner($k,$sign) + 0.5}] vtune
     }
-    drop vss [expr {$c - 1.4}] [expr {$c - 0.6}]
-    rect m2 [expr {$c + $ibias_x - 0.3}] $bottom [expr {$c + $ibias_x + 0.3}] 0
-    rect m2 [expr {$c + $ibias_x - 0.3}] $bottom [expr {$c + $ibias_x + 0.3}] [expr {$bottom + 1.0}]
+    vss_drop [expr {$c - 1.4}] [expr {$c - 0.6}]
+    set x [expr {$c + $ibias_x}]
+    signal_drop [expr {$x - 0.3}] [expr {$x + 0.3}] ""
+    rect m2 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] [expr {$bottom + 0.66}]
     label ib$k s m2
 }
-foreach {x mirror} [list [expr {$centre(1) - $vco_pitch / 2}] 1 \
-        [expr {$centre(1) + $vco_pitch / 2}] 1 [expr {$centre(2) + $vco_pitch / 2}] 1 \
-        [expr {$centre(3) + $vco_pitch / 2}] 1 [expr {$centre(4) + $vco_pitch / 2}] -1] {
-    drop vdd [expr {$x - 0.4}] [expr {$x + 0.4}]
-    set g [expr {$x - $mirror * $gate_x}]
-    drop vcg [expr {$g - 0.3}] [expr {$g + 0.3}]
-    set g [expr {$x + $mirror * $gate_x}]
-    drop vcgf [expr {$g - 0.3}] [expr {$g + 0.3}]
+set couplers [list [expr {$centre(1) - $vco_pitch / 2}] 1 \
+    [expr {$centre(1) + $vco_pitch / 2}] 1 [expr {$centre(2) + $vco_pitch / 2}] 1 \
+    [expr {$centre(3) + $vco_pitch / 2}] 1 [expr {$centre(4) + $vco_pitch / 2}] -1]
+foreach {x mirror} $couplers {
+    signal_drop [expr {$x - 0.4}] [expr {$x + 0.4}] vdd
+    foreach {name side covered} [list vcg [expr {-$mirror}] 0 vcgf $mirror 1] {
+        set g [expr {$x + $side * $gate_x}]
+        signal_drop [expr {$g - 0.15}] [expr {$g + 0.15}] $name m1 $covered
+        lappend drop_x($name) $g
+    }
 }
-foreach name [lrange $names 1 end] {
+
+# buses, shields and the end bars
+foreach name {vcg vcgf} {
     lassign $bus($name) y1 y2
+    rect $bus_layer($name) [expr {[tcl::mathfunc::min {*}$drop_x($name)] - 0.3}] $y1 [expr {[tcl::mathfunc::max {*}$drop_x($name)] + 0.3}] $y2
+    label $name c $bus_layer($name)
+}
+foreach row $shields {
+    lassign $row y1 y2
     rect m3 $left $y1 $right $y2
+}
+lassign $bus(vss) y1 y2
+rect m3 $left $lowest_shield [expr {$left + 1.0}] $y2
+rect m3 [expr {$right - 1.0}] $lowest_shield $right $y2
+rect m3 $left $y1 $right $y2
+label vss c m3
+foreach name [lrange $rows 2 end] {
+    if {$name in {vtune vcgf}} continue
+    lassign $bus($name) y1 y2
+    rect m3 [expr {$left + 2.5}] $y1 [expr {$right - 2.5}] $y2
     label $name c m3
 }
 
