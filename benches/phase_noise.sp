@@ -26,6 +26,8 @@ XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer
 XLOSS tp tn ewa_varloss
+* capacitance of the drawn VCO, then the tank lines outside the core
+XWIRE tp tn xvco.gap xvco.gan xvco.gbp xvco.gbn xvco.gcp xvco.gcn xvco.tail vtune vdd 0 ewa_vco_wiring
 CWP tp 0 40f
 CWN tn 0 40f
 XCLP outp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
@@ -39,6 +41,8 @@ XKA ap an ap an vcg vcgf vdd ewa_coupler
 XLA ap an vdd ewa_inductor
 XBA ap an aoutp aoutn ibufa vdd 0 ewa_buffer
 XLOSSA ap an ewa_varloss
+* capacitance of the drawn VCO, then the tank lines outside the core
+XWIREA ap an xvcoa.gap xvcoa.gan xvcoa.gbp xvcoa.gbn xvcoa.gcp xvcoa.gcn xvcoa.tail vtune vdd 0 ewa_vco_wiring
 CWAP ap 0 40f
 CWAN an 0 40f
 XCLAP aoutp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66

@@ -60,7 +60,8 @@ XRCP gcp vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 XRCN gcn vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * fixed tank capacitance
-* sets the top of the band, so the varactor ratio is not spent above 2.7 GHz
-XCFP tp vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-XCFN tn vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+* Sets the top of the band. 13 x 13 um rather than 20 x 20 um, because the drawn core adds
+* about 0.4 pF to each tank node (ewa_vco_wiring holds it for benches of a lone VCO).
+XCFP tp vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+XCFN tn vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 .ends ewa_vco

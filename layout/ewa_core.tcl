@@ -1,16 +1,18 @@
 # ewa_core: four VCOs, three couplers and two end dummies, drawn from the kit's device generators
 
 # VCO table, sizes in um
-# One entry per varactor sub-bank, each with its own gate bias port vbgN. Counts are per side.
+# One entry per varactor sub-bank, with the net its gate feed goes to (vss or a gate bias
+# port). Counts are per side.
 set subbanks {
-    {fingers 300 mims 2 mim_w 26 mim_l 26 res_l 4}
-    {fingers 300 mims 2 mim_w 26 mim_l 26 res_l 4}
+    {fingers 212 mims 2 mim_w 22 mim_l 22 res_l 4 bias vss}
+    {fingers 216 mims 3 mim_w 25.25 mim_l 25.25 res_l 4 bias vbg1}
+    {fingers 132 mims 2 mim_w 25.7 mim_l 25.7 res_l 4 bias vbg2}
 }
 set finger_w 5
-set finger_l 0.25
+set finger_l 0.15
 set res_w 1.41
-set fixed_w 12
-set fixed_l 12
+set fixed_w 13
+set fixed_l 13
 
 # pair, tail and couplers
 set pair_w 7
@@ -267,8 +269,9 @@ proc draw_bank {cell index bank} {
         }
     }
 
-    # gate feed: top end to the gate rail, bottom end to this bank's vbg trunk
-    set res_y [expr {$height / 2}]
+    # Gate feed: top end to the gate rail, bottom end to this bank's bias trunk. It is centred
+    # on the rail, which is shorter than the bank where the bank's MIMs are taller.
+    set res_y [expr {($bus_bottom + $top_bus) / 2.0}]
     place gate_res$index $res_x $res_y
     set pad [expr {$res_l / 2.0}]
     rect m1 $res_x [expr {$res_y + $pad + 0.4}] [expr {$rail_x + 0.5}] [expr {$res_y + $pad + 1.4}]
@@ -609,8 +612,10 @@ place dummy [expr {$centre(4) + $vco_pitch / 2}] 0 h
 # shield between every two signal buses. The shields join the vss bus through end bars
 # and every vss drop.
 set rows [list vcg vss vdd vtune]
-for {set i 1} {$i <= $banks} {incr i} {
-    lappend rows vbg$i
+foreach bank $subbanks {
+    if {[dict get $bank bias] ne "vss"} {
+        lappend rows [dict get $bank bias]
+    }
 }
 lappend rows vcgf
 
@@ -703,7 +708,12 @@ for {set k 1} {$k <= 4} {incr k} {
         signal_drop [expr {$x - 0.5}] [expr {$x + 0.5}] vdd
         for {set i 1} {$i <= $banks} {incr i} {
             set x [expr {$c + $sign * ($half_x - [trunk_x $i] - 0.5)}]
-            signal_drop [expr {$x - 0.5}] [expr {$x + 0.5}] vbg$i
+            set bias [dict get [lindex $subbanks [expr {$i - 1}]] bias]
+            if {$bias eq "vss"} {
+                vss_drop [expr {$x - 0.5}] [expr {$x + 0.5}]
+            } else {
+                signal_drop [expr {$x - 0.5}] [expr {$x + 0.5}] $bias
+            }
             set x [expr {$c + $sign * ($half_x - [shield_x $i] - 0.5)}]
             vss_drop [expr {$x - 0.5}] [expr {$x + 0.5}]
         }
