@@ -63,37 +63,52 @@ XPR sr vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=5 mult=5 ad=2.32 as=2.
 XPRC irep vpc sr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=5 mult=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * varactor gate biases
-* 3:2:3 divider from vdd, so vbg1 = 3/8 and vbg2 = 5/8 of the supply, 1.5 mA in all.
-* The upper part is two equal branches of 300 ohm units. Branch A holds vbg2, and branch B
-* has its own 5/8 node, s1, which moves with vbg1 alone and lets the power-up sink sense
-* vbg1 at the same level as vbg2. vbg1 sees 280 ohm, vbg2 460 ohm.
-XRA1 vdd va1 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRA2 va1 va2 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRA3 va2 vbg2 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRA4 vbg2 va4 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRA5 va4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
+* A 3:2:3 divider of 300 ohm units from vdd puts vbg1 at 3/8 and vbg2 at 5/8 of the supply,
+* so the sub-bank steps follow the supply. 2.25 mA keeps both taps near 200 ohm, about
+* 2.1 and 2.4 nV/rtHz at 85 C. Above vbg1 the divider has two branches: A holds vbg2, and B
+* has its own 5/8 node, s1, which moves with vbg1 alone, so the power-up sink can sense vbg1
+* at the level of vbg2.
+
+* branch A, two units a position
+XRA1A vdd va1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA1B vdd va1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA2A va1 va2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA2B va1 va2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA3A va2 vbg2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA3B va2 vbg2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA4A vbg2 va4 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA4B vbg2 va4 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA5A va4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRA5B va4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
+
+* branch B, one unit a position
 XRB1 vdd vb1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRB2 vb1 vb2 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRB3 vb2 s1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRB4 s1 vb4 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRB5 vb4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL1A vbg1 vl1a vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2A vl1a vl2a vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL3A vl2a vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL1B vbg1 vl1b vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2B vl1b vl2b vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL3B vl2b vss vss sky130_fd_pr__res_high_po_5p73 l=4
+
+* lower part, three units a position
+XRL1A vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL1B vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL1C vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2A vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2B vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2C vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3A vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3B vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3C vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
 
 * power-up sinks on vbg1 and vbg2
 * The supply ramp lifts every varactor gate through its MIMs, and the charge comes back
-* through the gate feeds into the taps. The divider alone would take about 100 ns to
-* recover. So while hold is high, for about 30 ns after a fast ramp, an OTA with its own
-* nfet sink holds each tap on a quiet copy of the divider. Then the OTAs and sinks are off
-* and carry no current.
+* through the gate feeds into the taps, about 30 pC a tap. The divider alone takes about
+* 100 ns to recover. So while hold is high, 30 to 50 ns after a fast ramp, an OTA drives
+* an nfet sink on each tap until the tap sits on a quiet copy of the divider. Then the
+* OTAs and sinks are off and carry no current, and they add no noise.
 
 * ramp detector
-* 58 ns time constant, so pulse reaches about 1.6 V on a 10 ns ramp but only 0.1 V on a
-* 1 us ramp, where the divider is fast enough alone
+* 58 ns time constant: pulse reaches about 1.6 V on a 10 ns ramp but only 0.1 V on a 1 us
+* ramp, where the divider is fast enough alone
 XCDET1 vdd pulse sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCDET2 vdd pulse sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRDET pulse vss vss sky130_fd_pr__res_high_po_0p35 l=15
@@ -106,6 +121,8 @@ XPINV3 holdb hold vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 XNINV3 holdb hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * reference, 5/8 of vdd from 5 kohm units, 45 uA
+* The 130 ohm unit at the bottom lifts ref by 0.2 % to cancel the OTAs' systematic offset
+* at typical, which would otherwise hold the taps 1 to 4 mV low.
 XRR1 vdd vr1 vss sky130_fd_pr__res_high_po_0p35 l=4
 XRR2 vr1 vr2 vss sky130_fd_pr__res_high_po_0p35 l=4
 XRR3 vr2 ref vss sky130_fd_pr__res_high_po_0p35 l=4
@@ -117,8 +134,12 @@ XRR8 vr7 vr8 vss sky130_fd_pr__res_high_po_0p35 l=4
 XRRT vr8 vss vss sky130_fd_pr__res_high_po_5p73 l=1
 
 * vbg2 sink
+* lvt devices, because at slow and 1.62 V a standard pfet diode needs 1.35 V and would
+* leave the pair in triode. 16/1 pair in weak inversion for a low systematic offset;
+* 4/1 mirrors keep their poles above the loop crossover.
 XN2A d2a vbg2 t2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XN2B d2b ref t2 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail switched by hold
 XN2T t2 hold t2r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR2T t2r vss vss sky130_fd_pr__res_high_po_0p35 l=6
 XP2A d2a d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -127,6 +148,8 @@ XP2O o2 d2a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=
 XP2M m2 d2b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XN2M m2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2O o2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 10/0.15 sinks about 4 mA at full drive. A larger sink empties the tap faster than the
+* OTA can turn it off, and the tap undershoots by hundreds of mV.
 XN2S vbg2 o2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN2R o2 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -2,7 +2,7 @@
 .subckt ewa_vco tp tn vtune vbg1 vbg2 ibias vdd vss
 
 * cross-coupled pair
-* 56/0.15 in 8 fingers: gm*Rp/2 about 2.5 at slow and cold at the bottom of the tuning range,
+* 56/0.15 in 8 fingers: gm*Rp/2 about 2.4 at slow and cold at the bottom of the tuning range,
 * where Rp is lowest
 XMP tp tn tail vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
 XMN tn tp tail vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
@@ -13,21 +13,19 @@ XMD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 p
 XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=127.4 ps=135.8
 
 * varactor sub-banks
-* Three banks staggered by gate bias: bank A on vss, bank B on vbg1 (0.38 vdd), bank C on
-* vbg2 (0.61 vdd). Their C-V steps overlap, which keeps Kvco between 0.3 and 0.45 GHz/V
-* across the band at every corner.
-* L = 0.15, not 0.25: the transition sits about 0.1 V lower in vtune, which the slow corner
-* needs because its C-V only starts near 0.75 V even with the gate on vss, and channel Q is
-* near 70 instead of 26.
-* The MIM to varactor ratio differs per bank on purpose. A large MIM lets the tank swing the
-* gate further, which smears that bank's step over more of the tuning range.
-* Separate fingers (m) on purpose: the model with one many-finger device shows a false loss
-* (Q near 4) when depleted.
-* Every gate feed is 1.2 kohm, which settles the gate nodes in 4 to 6 ns.
+* Three banks with staggered gate biases (vss, 3/8 and 5/8 of vdd) overlap their C-V steps,
+* which keeps the in-band Kvco near 0.4 GHz/V at every corner.
+* Fingers are 5/0.15: the step sits about 0.1 V lower in vtune than at L = 0.25, which the
+* slow corner needs because its C-V starts near 0.75 V even with the gate on vss.
+* Each bank has its own MIM to varactor ratio on purpose. A larger MIM lets the tank swing
+* the gate further, which spreads that bank's step over more of the tuning range.
+* Separate fingers (m) on purpose: the model with one many-finger device shows a false
+* loss (Q near 4) when depleted.
+* Every gate feed is 1.2 kohm, 4 to 6 ns against its gate node.
 
-* bank A, gates to vss
-* small MIM against the varactor keeps the gate swing, and so the oxide peak with vtune at
-* the supply, near that of the first-cut banks
+* bank A, gates on vss
+* MIM close to the varactor's inverted capacitance keeps the gate swing small, because with
+* vtune at the supply this bank's oxide sees 1.98 V DC at fast and peaks near 2.15 V
 XVAP vtune gap vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=212 mult=212
 XVAN vtune gan vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=212 mult=212
 XCAP1 tp gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -38,6 +36,7 @@ XRAP gap vss vss sky130_fd_pr__res_high_po_1p41 l=4
 XRAN gan vss vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * bank B, gates on vbg1
+* the largest MIM ratio, so the widest step, across the middle of the band
 XVBP vtune gbp vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=216 mult=216
 XVBN vtune gbn vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=216 mult=216
 XCBP1 tp gbp sky130_fd_pr__cap_mim_m3_1 w=25.25 l=25.25
@@ -60,7 +59,8 @@ XRCP gcp vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 XRCN gcn vbg2 vss sky130_fd_pr__res_high_po_1p41 l=4
 
 * fixed tank capacitance
-* sets the top of the band, so the varactor ratio is not spent above 2.7 GHz
+* sets the top of the band: 2.644 GHz with the tuning input at 0 V at slow, 44 MHz above
+* the limit, and 2.248 GHz at the supply, 52 MHz below it
 XCFP tp vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
 XCFN tn vss sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
 .ends ewa_vco
