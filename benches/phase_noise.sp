@@ -76,7 +76,7 @@ foreach vt $points
   alterparam acm=0
   alterparam aca=1
   reset
-  ac lin 1401 1.6g 3.0g
+  ac lin 701 1.6g 3.0g
   let ydiff = 1/(v(ap)-v(an))
   let yre = real(ydiff)
   let yim = imag(ydiff)
@@ -86,7 +86,7 @@ foreach vt $points
   alterparam aca=0
   alterparam acm=1
   reset
-  ac lin 1401 1.6g 3.0g
+  ac lin 701 1.6g 3.0g
   let ydiff = 1/(v(tp)-v(tn))
   let yim = imag(ydiff)
   let yre = real(ydiff)
@@ -100,7 +100,7 @@ foreach vt $points
   * frequency and amplitude
   alterparam acm=0
   reset
-  tran 5p 50n 0 10p
+  tran 5p 40n 0 10p
   let tank = v(tp)-v(tn)
   wrdata pn_tran_$vt tank
 end
