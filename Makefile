@@ -1,9 +1,10 @@
 # eiswave-array: build, tests and sign-off
 
 PYTHON ?= python3
+JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout plot test unit signoff demo crossings clean
+.PHONY: all setup build layout plot test unit signoff demo crossings vco-mismatch clean
 
 all: test
 
@@ -15,7 +16,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 # the bench scripts are only byte-compiled, which catches a broken one early
 build: setup layout
-	$(PYTHON) -m compileall -q eiswave benches layout
+	$(PYTHON) -m compileall -q eiswave benches layout sweeps crossings
 
 # Drawn core, from the script to the netlist that signoff/ewa_core.toml simulates:
 # the GDS, Magic's flat netlist with sign-off's extraction settings, then identical
@@ -57,6 +58,14 @@ demo: build
 # ranges, outside CI; writes results/crossings.csv
 crossings: build
 	$(PYTHON) crossings/run.py
+
+# 30 mismatch samples of two VCOs on one bias block, outside CI; the table is written
+# even when a row misses, and the run's status is kept
+MISMATCH_RUN = signoff sim sweeps/vco_mismatch.toml vco_mismatch --samples 30 -j $(JOBS) --out build/vco_mismatch
+vco-mismatch: build
+	status=0; $(MISMATCH_RUN) || status=$$?; \
+	$(PYTHON) sweeps/record_mismatch.py build/vco_mismatch results/vco_mismatch.csv "make vco-mismatch ($(MISMATCH_RUN))" || exit 1; \
+	exit $$status
 
 clean:
 	rm -rf build
