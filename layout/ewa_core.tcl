@@ -314,6 +314,19 @@ foreach strap $tank_straps {
     lassign $strap tx bottom
     rect m5 [expr {$tx - 1.76}] $bottom [expr {$tx + 1.76}] $half_h
 }
+# The banks' MIM columns have their own pitches, so straps of different banks can run
+# closer than the 1.6 um m5 spacing. They are all the tank node: fill such a gap where
+# both run.
+foreach a $tank_straps {
+    foreach b $tank_straps {
+        lassign $a xa ya
+        lassign $b xb yb
+        set space [expr {$xb - $xa - 3.52}]
+        if {$space > 0 && $space < 1.6} {
+            rect m5 [expr {$xa + 1.76}] [expr {max($ya, $yb)}] [expr {$xb - 1.76}] $half_h
+        }
+    }
+}
 puts "half: [format %.2f $half_w] x [format %.2f $half_h] um"
 
 # Cross-coupled pair: 2 x pair_fingers fingers in ABBA pairs sharing a drain,
@@ -456,6 +469,18 @@ foreach strap $tank_straps {
     lassign $strap tx bottom
     strap_to [expr {$tx - $half_x}] $halves_top $tp_line
     strap_to [expr {$half_x - $tx}] $halves_top $tn_line
+}
+# the same gap fill as in the halves, up to the tank lines
+foreach a $tank_straps {
+    foreach b $tank_straps {
+        lassign $a xa
+        lassign $b xb
+        set space [expr {$xb - $xa - 3.52}]
+        if {$space > 0 && $space < 1.6} {
+            rect m5 [expr {$xa + 1.76 - $half_x}] $halves_top [expr {$xb - 1.76 - $half_x}] [lindex $tp_line 1]
+            rect m5 [expr {$half_x - $xb + 1.76}] $halves_top [expr {$half_x - $xa - 1.76}] [lindex $tn_line 1]
+        }
+    }
 }
 set trunks [list [trunk_x 0] $vtune_x]
 for {set i 1} {$i <= $banks} {incr i} {
