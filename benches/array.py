@@ -22,9 +22,9 @@ from eiswave import bench, steer  # toprun puts the project on the path
 LO_HZ = 2.44e9
 PHASE_DEG = 45.0
 
-# Common tuning staircase. 2.44 GHz lies near 1.0 V at the three corners and near 0.8 V
-# at slow and 85 C.
-TUNE_LEVELS = (0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
+# Common tuning staircase. On the extracted core 2.44 GHz lies near 1.22 to 1.26 V at the
+# three corners (phase bench's tuning search), so the probe's middle level is 1.3 V.
+TUNE_LEVELS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5)
 TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
 
 # The probe detunes the ends of the middle level by 10 mV, about 12 to 17 degrees, where

@@ -1,7 +1,11 @@
 #!/usr/bin/env python3
 """Phase bench: coarse-mode steering span and spread of the whole array."""
 
+import fcntl
+import hashlib
+import json
 import math
+import re
 
 import numpy as np
 
@@ -29,6 +33,15 @@ TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
 # inner trim and end-detuning probe, volts
 TRIM_STEP = 0.01
 PROBE_STEP = 0.01
+
+# The end and inner VCOs pull apart as the phase grows, so a trim made at zero phase leaves
+# (phi12 - phi34) / 2 growing to 1 to 2 degrees at 45 degrees, the same in both senses
+# (extracted core, every corner). Each LO therefore gets its own trim at 0.69 of the
+# coupling rate (40 to 47 degrees), among the steps that the spread rows read. 3 mV of
+# inner offset moves that error by 1 to 2 degrees there.
+STEERED_SHARE = 0.69
+STEERED_STEP = 0.003
+STEERED_NS = [150, 100, 150, 100]
 
 # End detuning of each steering step as a share of the probed coupling rate, that is
 # sin(phase) for ideal coupling. The couplers saturate at large phase, so the real phase
@@ -115,6 +128,100 @@ def trim(env, header, los):
     return inner, k_hz, shifts, measured
 
 
+def steered_trim(env, header, los, shifts, inner, k_hz, say=print):
+    """Inner trim of each LO at STEERED_SHARE of the coupling rate, from one staircase.
+
+    For each LO: +d at the zero-phase trim, +d with the inner input 3 mV higher, -d at the
+    same, -d at the zero-phase trim. The error (phi12 - phi34) / 2 is even in the sense,
+    so its mean over the two senses against the inner offset gives the trim.
+    """
+    d = STEERED_SHARE * k_hz
+    stairs = Staircase(STEERED_NS * len(los))
+    ends = {"vtune1": [], "vtune4": [], "vtune_in": []}
+    for curve, shift in zip(los, shifts):
+        v = float(np.polyval(curve, 0.0)) + shift
+        for sense, offset in ((1, 0.0), (1, STEERED_STEP), (-1, STEERED_STEP), (-1, 0.0)):
+            ends["vtune1"].append(float(np.polyval(curve, sense * d)) + shift)
+            ends["vtune4"].append(float(np.polyval(curve, -sense * d)) + shift)
+            ends["vtune_in"].append(v + inner + offset)
+    for name, levels in ends.items():
+        stairs.add(name, levels)
+    t, outputs = simulate(env, "steered_trim", top_deck("phase bench: steered inner trim", header, env.netlist, stairs))
+    steps = measure.staircase(t, outputs, stairs.edges())
+    trims = []
+    for index in range(len(los)):
+        four = steps[4 * index : 4 * index + 4]
+        for i, step in enumerate(four):
+            if not step.locked:
+                raise MeasureError(f"steered trim run, LO {index}: step {i} is not locked")
+        error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in four]
+        at_trim = (error[0] + error[3]) / 2
+        slope = ((error[1] + error[2]) / 2 - at_trim) / STEERED_STEP
+        if slope == 0:
+            raise MeasureError(f"LO {index}: the inner input does not move the end phases when steered")
+        trims.append(inner - at_trim / slope)
+        phase = float(np.mean(np.abs(four[0].phases_deg)))
+        say(
+            f"# LO {index}: at {d / 1e6:.2f} MHz ({phase:.1f} deg) the zero-phase trim leaves "
+            f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trims[-1] * 1e3:+.2f} mV"
+        )
+    return trims
+
+
+def calibration_key(header, netlist):
+    """Hash of the nominal header and the cells, less the run's name and seed lines."""
+    text = re.sub(r"(?im)^(\*.*|\.option\s+seed\s*=.*)$", "", header.read_text())
+    text = re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", ".param MC_MM_SWITCH=0", text)
+    digest = hashlib.sha256(text.encode())
+    digest.update(netlist.read_bytes())
+    return digest.hexdigest()[:20]
+
+
+def calibrate(env, header):
+    """LO curves, shifts, coupling rate and the steered trims, at the nominal devices.
+
+    A mismatch sample keeps the nominal calibration, and so do the typical run and every
+    other sample of the same sign-off run. The first to need it makes it, and the others
+    wait for it and read it: the bench's folder over the runs holds it for this run only.
+    """
+    key = calibration_key(header, env.netlist)
+    path = env.folder.parent / f"calibration_{key}.json"
+    with open(env.folder.parent / f"calibration_{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            data = json.loads(path.read_text())
+            print(f"# calibration from {data['made_in']} ({path.name}):")
+            for line in data["log"]:
+                print(line)
+            curves = [np.array(c) for c in data["curves"]]
+            return curves, data["inner"], data["k_hz"], data["shifts"], data["found"], data["trims"]
+
+        log = []
+
+        def say(line):
+            print(line, flush=True)
+            log.append(line)
+
+        curves = find_lo(env, header)
+        inner, k_hz, shifts, found = trim(env, header, curves)
+        say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {k_hz / 1e6:.2f} MHz")
+        trims = steered_trim(env, header, curves, shifts, inner, k_hz, say)
+        data = {
+            "made_in": env.folder.name,
+            "log": log,
+            "curves": [list(map(float, c)) for c in curves],
+            "inner": inner,
+            "k_hz": k_hz,
+            "shifts": [float(x) for x in shifts],
+            "found": [float(x) for x in found],
+            "trims": trims,
+        }
+        partial = path.with_suffix(".part")
+        partial.write_text(json.dumps(data))
+        partial.rename(path)
+        return curves, inner, k_hz, shifts, found, trims
+
+
 def steer(env, lo_index, sense, curve, shift, inner, k_hz):
     """One staircase of end detuning in one sense: its step reports and amplitudes."""
     detunings = [sense * share * k_hz for share in SHARES]
@@ -161,18 +268,17 @@ def main():
     nominal = env.nominal_header() if env.mismatch() else env.header
     print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {env.mismatch()}")
 
-    curves = find_lo(env, nominal)
-    inner, k_hz, shifts, found = trim(env, nominal, curves)
-    print(f"# inner trim {inner * 1e3:+.2f} mV, coupling rate {k_hz / 1e6:.2f} MHz")
+    curves, inner, k_hz, shifts, found, trims = calibrate(env, nominal)
 
     spans, spreads, ratios = [], [], []
     for index, (curve, shift) in enumerate(zip(curves, shifts)):
         print(
             f"# LO {LO_HZ[index] / 1e9:.4f} GHz: search gave {found[index] / 1e9:.4f} GHz, "
-            f"common tuning {np.polyval(curve, 0.0) + shift:.4f} V, Kvco {1e-9 / curve[-2]:.3f} GHz/V"
+            f"common tuning {np.polyval(curve, 0.0) + shift:.4f} V, Kvco {1e-9 / curve[-2]:.3f} GHz/V, "
+            f"inner trim {trims[index] * 1e3:+.2f} mV"
         )
-        positive, amp_p = steer(env, index, +1, curve, shift, inner, k_hz)
-        negative, amp_n = steer(env, index, -1, curve, shift, inner, k_hz)
+        positive, amp_p = steer(env, index, +1, curve, shift, trims[index], k_hz)
+        negative, amp_n = steer(env, index, -1, curve, shift, trims[index], k_hz)
         result = measure.span_and_spread(positive, negative)
         print(
             f"# LO {index}: span {result.span_positive:+.2f} / {result.span_negative:+.2f} deg, "
@@ -182,7 +288,7 @@ def main():
         spreads.append(result.spread_deg)
         ratios.append(max(amplitude_ratio(positive, amp_p), amplitude_ratio(negative, amp_n)))
 
-    report("inner_trim_mv", inner * 1e3)
+    report("inner_trim_mv", trims[0] * 1e3)
     report("coupling_mhz", k_hz / 1e6)
     report("amplitude_ratio", max(ratios))
     report("span_deg", min(spans))

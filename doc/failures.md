@@ -80,6 +80,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **ext2spice counted the end dummies' diffusion twice.** Left to itself, ext2spice gives a node's whole diffusion area to one device, and where a device has source and drain on one node (the end dummies) it counted that diffusion again, about 11 um2 of extra p junction on each end tank against the layout's 15.08 um2. The end VCOs then ran about 7 MHz low, the inner trim read +7.7 mV against -0.3 mV on the schematic, and the extracted spread at tt read 6.15 degrees. With junctions distributed over the devices (ext2spice -d) the trim reads +0.9 mV and the spread 3.62 degrees (phase bench at tt on a scratch build of the extracted core with 12 x 12 um fixed MIMs).
 
+**Tank straps of neighbouring sub-banks ran closer than the m5 spacing.** With three sub-banks, each bank's MIM columns have their own pitch (22, 25.25 and 25.7 um MIMs), so the m5 straps that rise from a lower bank's MIMs past the banks above ran 1.355 um from theirs, against 1.6 um. DRC of the first three-bank drawing flagged 40 places (KLayout) and 136 (Magic). The straps all carry the tank node of their side, so each such gap is filled with m5 where both straps run, and DRC is clean in both decks.
+
 ## Tried and taken back
 
 **A 5% larger inner tail made the spread worse.** The phase bench prints an end-to-inner amplitude ratio of about 1.07 near 45 degrees, so we tried 105 uA on ivco2 and ivco3 (a half unit each in ewa_bias). At slow the spread at 2.400 GHz went from 3.6 to 7.3 degrees: the middle phase was already the smallest of the three, and the stronger inner VCOs pulled it further down. The ratio stays at 1.0 and the half units were removed.
