@@ -22,12 +22,13 @@ from eiswave import bench, steer  # toprun puts the project on the path
 LO_HZ = 2.44e9
 PHASE_DEG = 45.0
 
-# Common tuning staircase. On the extracted core 2.44 GHz lies near 1.22 to 1.26 V at the
-# three corners (phase bench's tuning search), so the probe's middle level is 1.3 V.
-TUNE_LEVELS = (1.0, 1.1, 1.2, 1.3, 1.4, 1.5)
-TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
+# Common tuning staircase, up to the supply. On the extracted core 2.44 GHz lies near 1.22
+# to 1.26 V at the three corners, and between 1.0 and 1.6 V at the crossings of the
+# supply, temperature and passives, so the probe sits at 1.3 V.
+TUNE_LEVELS = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
+PROBE_LEVEL = 1.3
 
-# The probe detunes the ends of the middle level by 10 mV, about 12 to 17 degrees, where
+# The probe detunes the ends of the probe level by 10 mV, about 12 to 17 degrees, where
 # the couplers are still nearly linear. The aim steps then go for 45 degrees by the sine
 # law less 20% and 30%, because the saturating couplers make the phase run ahead of it,
 # and on the extracted core at slow 7% less already reached the lock edge. The target
@@ -48,21 +49,21 @@ POWER_NS = 50
 
 def search(env):
     """Tuning curve near the LO and the phase of a small end-detuning probe."""
-    middle = TUNE_LEVELS[len(TUNE_LEVELS) // 2]
-    stairs = Staircase(TUNE_NS + [PROBE_NS])
-    stairs.add("vtune1", list(TUNE_LEVELS) + [middle - PROBE_V])
-    stairs.add("vtune4", list(TUNE_LEVELS) + [middle + PROBE_V])
-    stairs.add("vtune_in", list(TUNE_LEVELS) + [middle])
+    levels = [v for v in TUNE_LEVELS if v <= env.vdd + 1e-9]
+    stairs = Staircase([80] + [25] * (len(levels) - 1) + [PROBE_NS])
+    stairs.add("vtune1", levels + [PROBE_LEVEL - PROBE_V])
+    stairs.add("vtune4", levels + [PROBE_LEVEL + PROBE_V])
+    stairs.add("vtune_in", levels + [PROBE_LEVEL])
     t, outputs = simulate(env, "search", top_deck("array bench: LO search and probe", env.header, env.netlist, stairs))
     edges = stairs.edges()
-    freqs = step_frequencies(t, outputs, edges[: len(TUNE_LEVELS) + 1], window=15e-9)
-    for level, f in zip(TUNE_LEVELS, freqs):
+    freqs = step_frequencies(t, outputs, edges[: len(levels) + 1], window=15e-9)
+    for level, f in zip(levels, freqs):
         print(f"# common tuning {level:.3f} V: {f / 1e9:.4f} GHz")
-    curve = steer.tuning_curve(TUNE_LEVELS, freqs, LO_HZ)
+    curve = steer.tuning_curve(levels, freqs, LO_HZ)
 
-    # the probe's detuning in frequency, from the slope at the middle level
-    m = len(TUNE_LEVELS) // 2
-    kvco = (freqs[m - 1] - freqs[m + 1]) / (TUNE_LEVELS[m + 1] - TUNE_LEVELS[m - 1])
+    # the probe's detuning in frequency, from the slope at the probe level
+    m = levels.index(PROBE_LEVEL)
+    kvco = (freqs[m - 1] - freqs[m + 1]) / (levels[m + 1] - levels[m - 1])
     probe_hz = abs(kvco) * PROBE_V
     probe = measure.staircase(t, outputs, edges, tol_hz=SEARCH_TOL_HZ)[-1]
     if not probe.locked:

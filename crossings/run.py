@@ -9,6 +9,10 @@ import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from eiswave.bench import netlist_header  # noqa: E402
+
 CONFIG = "crossings/crossings.toml"
 
 # name, corner, settings on top of it, what it is
@@ -35,7 +39,14 @@ def run(case, bench):
         command += ["--at", setting]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     rows = [ROW.match(line) for line in done.stdout.splitlines()]
-    rows = [match.groups() for match in rows if match]
+    # the sign-off command words every transistor row "on the schematic"; the netlist that
+    # the run simulated says whether the core was the extracted one
+    core = ROOT / f"build/crossings/{name}_{bench}/netlists/ewa_core.spice"
+    netlist = "schematic"
+    if core.is_file():
+        netlist = netlist_header(core.read_text(errors="replace"), "ewa_core")[0]
+        netlist = "extracted core" if netlist == "extracted" else "schematic"
+    rows = [(match.group(1), match.group(2), netlist, match.group(4)) for match in rows if match]
     if not rows:
         rows = [("(none)", "failed", "", f"exit {done.returncode}: {(done.stdout + done.stderr).strip().splitlines()[-1:]}")]
     return [(name, case[3], bench, *row, " ".join(command)) for row in rows]
