@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Phase bench: coarse-mode steering span and spread of the whole array."""
 
+import concurrent.futures
 import fcntl
 import hashlib
 import json
 import math
+import multiprocessing
 import re
+import sys
 
 import numpy as np
 
@@ -223,7 +226,7 @@ def calibrate(env, header):
 
 
 def steer(env, lo_index, sense, curve, shift, inner, k_hz):
-    """One staircase of end detuning in one sense: its step reports and amplitudes."""
+    """One staircase of end detuning in one sense: its step reports, amplitudes and log lines."""
     detunings = [sense * share * k_hz for share in SHARES]
     v_common = float(np.polyval(curve, 0.0)) + shift
     stairs = Staircase(STEER_NS)
@@ -242,13 +245,13 @@ def steer(env, lo_index, sense, curve, shift, inner, k_hz):
     t, outputs, steps = simulate_steps(env, name, deck, stairs, go_on)
     edges = stairs.edges()[: len(steps) + 1]
     amplitudes = [[measure.peak_amplitude(t, v, b - 20e-9, b) for v in outputs] for b in edges[1:]]
-    for d, s in zip(detunings, steps):
-        print(
-            f"# {name} detuning {d / 1e6:+.2f} MHz locked {s.locked} "
-            f"phases {' '.join(f'{p:+.2f}' for p in s.phases_deg)} spread {s.spread_hz / 1e3:.1f} kHz"
-        )
-    print(f"# {name} stopped after {len(steps)} of {len(SHARES)} steps")
-    return steps, amplitudes
+    lines = [
+        f"# {name} detuning {d / 1e6:+.2f} MHz locked {s.locked} "
+        f"phases {' '.join(f'{p:+.2f}' for p in s.phases_deg)} spread {s.spread_hz / 1e3:.1f} kHz"
+        for d, s in zip(detunings, steps)
+    ]
+    lines.append(f"# {name} stopped after {len(steps)} of {len(SHARES)} steps")
+    return steps, amplitudes, lines
 
 
 def amplitude_ratio(steps, amplitudes):
@@ -270,6 +273,18 @@ def main():
 
     curves, inner, k_hz, shifts, found, trims = calibrate(env, nominal)
 
+    # The four staircases (two LOs, two senses) are independent once the calibration is
+    # made, so each runs in a process of its own, with its own folder and one ngspice
+    # thread. The nominal runs are the longest of the sign-off, and this shortens them from
+    # about 18 to about 9 minutes; the CPU time is the same.
+    jobs = {}
+    sys.stdout.flush()  # or the forked workers would print it again when they end
+    with concurrent.futures.ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("fork")) as pool:
+        for index, (curve, shift) in enumerate(zip(curves, shifts)):
+            for sense in (+1, -1):
+                jobs[index, sense] = pool.submit(steer, env, index, sense, curve, shift, trims[index], k_hz)
+        runs = {key: job.result() for key, job in jobs.items()}
+
     spans, spreads, ratios = [], [], []
     for index, (curve, shift) in enumerate(zip(curves, shifts)):
         print(
@@ -277,8 +292,9 @@ def main():
             f"common tuning {np.polyval(curve, 0.0) + shift:.4f} V, Kvco {1e-9 / curve[-2]:.3f} GHz/V, "
             f"inner trim {trims[index] * 1e3:+.2f} mV"
         )
-        positive, amp_p = steer(env, index, +1, curve, shift, trims[index], k_hz)
-        negative, amp_n = steer(env, index, -1, curve, shift, trims[index], k_hz)
+        positive, amp_p, lines_p = runs[index, +1]
+        negative, amp_n, lines_n = runs[index, -1]
+        print("\n".join(lines_p + lines_n))
         result = measure.span_and_spread(positive, negative)
         print(
             f"# LO {index}: span {result.span_positive:+.2f} / {result.span_negative:+.2f} deg, "

@@ -24,6 +24,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Spread of 12.6 degrees at slow, at the 2.4835 GHz LO.** The phase bench first detuned the ends by equal and opposite voltages. There the C-V bends sharply, so VCO 4 moved further than VCO 1, and the common shift looked to the chain like an inner offset that the trim at zero detuning cannot see. The bench now detunes the ends by equal and opposite frequencies, read from a cubic fit of the measured tuning curve (phase bench). The spread there fell to 6.4 degrees, which still misses the limit.
 
+**A trim at zero phase left the ends pulling apart at 45 degrees.** The inner input was trimmed once, at zero phase and at 2.400 GHz, and used for both LOs. On the extracted core the error (phi12 - phi34) / 2 then grew with the phase to 1.6 degrees at tt and 2.2 degrees at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses. That is an inner offset the zero-phase trim cannot see: the end and inner VCOs carry different coupler loading once the couplers pass current. It made most of the spread (5.44 degrees at slow, 3.18 at tt; phase bench on the extracted core). The bench now trims each LO at 0.69 of the coupling rate, 40 to 47 degrees, from the mean of the two senses, and the spread fell to 2.19 at slow and 1.84 at tt.
+
 **Lock is lost near 55 degrees, not 90.** At large phase the voltage across a coupler approaches its overdrive and the coupling current saturates, so the effective coupling rate falls as the phase grows. This limits the coarse span and is recorded in the phase bench output.
 
 ## Bias
@@ -67,6 +69,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **The array bench's search steps failed the 0.1 MHz rule after 100 ns near 45 degrees.** The chain's slowest mode takes 18 to 20 ns a neper there at tt. The search steps only need a steady phase, so they use 0.5 MHz; the lock rule of the lock time is unchanged.
 
 **One aim step landed 2 degrees low at slow.** The sine law from a small-phase probe to 45 degrees does not hold with saturating couplers. A second aim step 10% lower lets the bench interpolate between the two nearest.
+
+**The array bench's LO search lay below the new tuning curve.** The three staggered sub-banks and the smaller fixed MIMs moved 2.44 GHz from near 1.0 V to 1.22 to 1.26 V at the three corners, and to between 1.0 and 1.6 V at the crossings, while the search staircase stopped at 1.2 V. Every array row then failed with no value (sign-off run of commit f08543e). The search now runs from 0.9 V up to the supply, with its probe at 1.3 V.
 
 **Real inductors in the bias start-up deck started the tanks from numerical noise near 75 ns.** That deck only judges the bias, so its inductors are their 1.92 ohm DC resistance.
 
