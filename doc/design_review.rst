@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, and rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, and row 26 from the extracted core's sign-off runs. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -45,8 +45,8 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 7
      - VCO-to-VCO mismatch can push the worst of ten samples past 8 degrees of spread.
      - medium
-     - Mismatch samples keep the nominal trim. The single-VCO mismatch run that the plan asks for has not been run.
-     - phase bench, 10 samples at typical
+     - Mismatch samples keep the nominal trim. On the extracted core the worst of ten samples reads 5.99 degrees (row 26). The single-VCO mismatch run (30 samples of two VCOs on one bias block, outside CI) gives the VCO-to-VCO frequency sigma and the AM-to-FM; results/vco_mismatch.csv holds it with its command and commit.
+     - phase bench, 10 samples at typical; make vco-mismatch
    * - 8
      - The coupler is partly off at the tank's negative peaks, so a model with its DC resistance errs by several degrees.
      - medium
@@ -95,17 +95,17 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 17
      - Bias start-up used a third of the lock budget: the tails reached full current only near 55 ns at tt.
      - medium
-     - Self-releasing kicks in the mirror bank and the replica, a stronger pfet reference and cascode bias. On the schematic core every mirror output is within 2% by 22.6 / 25.9 / 21.8 ns and vcg by 25.9 / 29.9 / 26.9 ns at tt / slow / fast. The drawn core adds about 0.23 pF of wiring to vcg, much of it coupled to vcgf and vdd, and vcg then settles by 41 to 52 ns, so the project's own row of 30 ns is missed on the extracted core and the gate lines are being shielded.
+     - Self-releasing kicks in the mirror bank and the replica, a stronger pfet reference and cascode bias. The drawn core first added about 0.23 pF of wiring to vcg, much of it coupled to vcgf and vdd, and vcg then settled by 41 to 52 ns. vcg now runs on its own m4 bus with vss shields beside the gate lines. On the extracted core every mirror output is within 2% by 22.6 / 25.9 / 21.8 ns and vcg by 24.8 / 29.5 / 28.6 ns at tt / slow / fast (make signoff of commit 0ecc226), against the project's own row of 30 ns, and the array locks 95 to 105 ns after the start of the ramp.
      - bias_startup bench (row bias_startup_time), array bench
    * - 18
      - Phase noise misses through FM: the two staggered banks leave a peaked C-V, with a Kvco of 0.78 to 1.04 GHz/V at the LO at slow against an average of 0.36 GHz/V, and the range has 140 to 280 MHz of surplus at its low end.
      - high
-     - More staggered sub-banks and a trimmed range, with the three FM terms printed as their own figures.
+     - Three sub-banks of 5/0.15 fingers with their gates on vss, 3/8 and 5/8 of the supply (a resistor divider with 200 ohm taps), each with its own MIM ratio, and fixed MIMs sized with the layout's capacitance. The peak in-band Kvco is 0.415 GHz/V at slow, 85 C, and the extracted core tunes 2.238 to 2.698, 2.276 to 2.657 and 2.244 to 2.732 GHz at tt, slow and fast. The estimate is -114.0 dBc/Hz: Leeson part -117.5, FM of the tuning source -122.9, of the gate feeds -119.3 and of the gate bias -123.1, each printed as its own figure (make signoff of commit 0ecc226).
      - phase_noise and tuning benches
    * - 19
      - The varactor channel loss was added only to the startup and phase_noise figures, so the array, phase and range benches ran lossless varactors.
      - medium
-     - One estimate element beside the wire loads of every bench that simulates a tank, with the poly gate resistance of the drawn fingers.
+     - One estimate element, ewa_varloss, beside the wire loads of every bench that simulates a tank, with the poly gate resistance of the drawn fingers.
      - every bench with a tank
    * - 20
      - The phase-noise script took its tank arithmetic from the startup script.
@@ -115,7 +115,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 21
      - The CPU budget counted 16 CPU minutes a run for the extracted phase bench, 32 minutes of wall time for its two waves alone, and left out the drawn core's configuration, the new array bench and any crossing kept as a row.
      - high
-     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The two configurations run side by side. The README records each bench's CPU minutes.
+     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The typical run and the ten samples share one nominal calibration within a sign-off run, each run's four staircases run side by side, and the two configurations run side by side. The README records each bench's CPU minutes and the wall time of the whole run.
      - CI wall time in the README
    * - 22
      - Faster settling by stronger coupling doubles the inner-tank coupling loss, raises the end-to-inner amplitude ratio from 1.07 to about 1.13 and the spread with it.
@@ -137,3 +137,8 @@ The plan was reviewed before design by readers who had only the requirements and
      - high
      - The extraction distributes junction areas over the devices of each node (ext2spice -d). The trim reads +0.9 mV and the spread 3.62 degrees (phase bench at tt, scratch build of the extracted core).
      - phase bench on the extracted core
+   * - 26
+     - The inner input was trimmed once, at zero phase and at 2.400 GHz, as the plan's phase bench has it. On the extracted core the ends and the inner VCOs then pulled apart as the phase grew: (phi12 - phi34) / 2 reached 1.6 degrees at tt and 2.2 at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses, and made most of the spread (5.44 degrees at slow, 3.18 at tt) and of the worst mismatch sample (8.05 degrees).
+     - high
+     - Each LO gets its own trim on nominal devices at 0.69 of the coupling rate (40 to 47 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.84 / 2.19 / 1.91 degrees at tt / slow / fast and the worst sample 5.99 degrees (make signoff of commit 0ecc226).
+     - phase bench (zero-phase error, slope and steered trim printed for each LO)

@@ -22,28 +22,49 @@ The core (ewa_core) is four ewa_vco cells and three ewa_coupler cells, with half
 
 ## Results
 
-The table is the state of the first-cut schematics. Every figure is from the schematic (no layout exists yet), simulated in ngspice with the kit's models by the bench named in the last column.
+Figures from the schematic and from the drawn core's extraction stand side by side. The benches that hold the core (phase, range, array, tuning, bias_startup) ran twice: once on the extracted core, which is what sign-off judges, and once with `--schematic`. The benches of one VCO (startup, phase_noise) and of the replica hold no core; they simulate the schematic VCO with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. All are ngspice runs with the kit's models.
 
-| figure | limit | value | corner | source | run |
+| figure | limit | schematic | extracted core | corners | bench |
 |---|---|---|---|---|---|
-| adjacent-output phase span, coarse | at least 45 deg | 51.1 / 48.2 / 48.7 deg | tt / slow / fast | schematic | phase |
-| phase spread over the span up to 45 deg | at most 5 deg | 3.41 / **6.37** / 2.33 deg | tt / slow / fast | schematic | phase |
-| phase spread, 10 mismatch samples | at most 8 deg | 7.83 deg (worst sample) | tt | schematic | phase |
-| fine over coarse slope | at most 0.5 | 0.389 | tt | schematic | range |
-| lock time from the supply ramp | at most 150 ns | 145 / **170** / 90 ns | tt / slow / fast | schematic | array |
-| smallest output swing, peak differential | at least 0.4 V | 0.600 / 0.503 / 0.672 V | tt / slow / fast | schematic | array |
-| free-running frequency, tuning at the supply | at most 2.30 GHz | 2.085 / 2.018 / 2.160 GHz | tt / slow / fast | schematic | tuning |
-| free-running frequency, tuning at 0 V | at least 2.60 GHz | 2.724 / 2.646 / 2.800 GHz | tt / slow / fast | schematic | tuning |
-| start-up margin gm Rp / 2 | at least 2 | 2.46 | slow | schematic | startup |
-| single-VCO swing in transient | at least 0.4 V | 0.539 V | slow | schematic | startup |
-| replica loop phase margin | at least 45 deg | 75.8 / 67.7 / 80.8 deg | tt / slow / fast | schematic | replica |
-| phase noise at 1 MHz, Leeson estimate | at most -112 dBc/Hz | **-110.0** dBc/Hz | slow, 85 C | schematic | phase_noise |
-| total power | at most 60 mW | 40.7 mW | tt | schematic | array |
-| model against extracted core | at most 5 deg | not built | tt | model | model |
-| coarse span (stretch) | at least 60 deg | 51.1 deg | tt | schematic | phase |
-| model array noise (stretch) | at least 5 dB | not built | tt | model | model_noise |
+| adjacent-output phase span, coarse | at least 45 deg | no value (a) | 55.16 / 53.49 / 53.07 deg | tt / slow / fast | phase |
+| phase spread over the span up to 45 deg | at most 5 deg | no value (a) | 1.84 / 2.19 / 1.91 deg | tt / slow / fast | phase |
+| phase spread, worst of 10 mismatch samples | at most 8 deg | no value (a) | 5.99 deg | tt | phase |
+| fine over coarse slope | at most 0.5 | 0.392 | 0.394 | tt | range |
+| lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 90 / no value (a) / 65 ns | 100 / 105 / 95 ns | tt / slow / fast | array |
+| smallest output swing, peak differential | at least 0.4 V | 0.459 / no value (a) / 0.456 V | 0.466 / 0.455 / 0.461 V | tt / slow / fast | array |
+| total power | at most 60 mW | 43.4 mW (50.1 at fast) | 43.4 mW (36.9 / 50.3 at slow / fast) | tt | array |
+| free-running frequency, tuning at the supply | at most 2.30 GHz | **2.404 / 2.461 / 2.404** GHz (a) | 2.238 / 2.276 / 2.244 GHz | tt / slow / fast | tuning |
+| free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.058 / 3.008 / 3.096 GHz (a) | 2.698 / 2.657 / 2.732 GHz | tt / slow / fast | tuning |
+| bias outputs and vcg within 2% (project's own row) | at most 30 ns | 25.8 / 29.9 / 26.9 ns | 24.8 / 29.5 / 28.6 ns | tt / slow / fast | bias_startup |
+| start-up margin gm Rp / 2 | at least 2 | 2.48 | no core | slow | startup |
+| single-VCO swing in transient | at least 0.4 V | 0.486 V | no core | slow | startup |
+| replica loop phase margin | at least 45 deg | 72.5 / 62.2 / 78.0 deg | no core | tt / slow / fast | replica |
+| phase noise at 1 MHz, estimate | at most -112 dBc/Hz | -114.0 dBc/Hz | no core | slow, 85 C | phase_noise |
+| model against extracted core | at most 5 deg | not built | not built | tt | model |
+| coarse span (stretch) | at least 60 deg | no value (a) | 55.16 deg | tt | phase |
+| model array noise (stretch) | at least 5 dB | not built | not built | tt | model_noise |
 
-Figures in bold miss their limit and stand in signoff/pending with their reasons. The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). All values come from one `signoff run signoff/eiswave.toml` of commit 1d68465, which took 1974 s of wall time on 8 cores. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) at each corner and reports the worse edge. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis.
+(a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, and with two misses at crossings of the specification's ranges (doc/crossings.md).
+
+Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed). Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
+
+## The drawn core
+
+layout/ewa_core.tcl draws ewa_core in Magic from the kit's device generators: one VCO cell placed four times at an equal pitch, the couplers midway between neighbouring tanks, half-width dummy couplers at the ends, the pair interdigitated with dummy fingers, three varactor sub-banks and their MIMs mirrored about each VCO's axis, every varactor gate contacted at both ends, the coupler gate lines vcg and vcgf shielded, and the inductor ports on m5 at the top edge. `make layout` builds the GDS, runs Magic's flat extraction with sign-off's settings (ext2spice lvs, cthresh 0, junction areas distributed over the devices of a node) and merges identical parallel devices: 4784 devices become 132 instances, and all 331 capacitors (15.2 pF) are kept. Every build remakes it.
+
+| figure | value | source |
+|---|---|---|
+| size | 1050.6 x 123.5 um, 0.130 mm2 (goal at most 0.15 mm2) | layout script |
+| DRC | clean in the kit's KLayout deck and in Magic's full rules | `signoff run signoff/ewa_core.toml`, commit 0ecc226 |
+| LVS | matched against cells/ewa_core.sp | same run |
+| core tuning ends | 2.238 / 2.276 / 2.244 GHz at the supply, 2.698 / 2.657 / 2.732 GHz at 0 V (tt / slow / fast) | same run, extracted core |
+| planted layout fault | an end dummy drawn without its mirror, caught by LVS | same run |
+
+The drawing adds about 0.4 pF to each tank node, more than the plan's budget of 0.35 pF of fixed capacitance for pair, buffer, couplers, dummies and wiring together, so the fixed tank MIMs are 13 x 13 um instead of 20 x 20 um. doc/ewa_core.png is the drawn core (`make plot`, with KLayout's Python module).
+
+![drawn core](doc/ewa_core.png)
 
 ## Ports
 
@@ -52,7 +73,7 @@ Figures in bold miss their limit and stand in signoff/pending with their reasons
 | vdd, vss | supply | 1.62 to 1.98 V |
 | iref | input | 50 uA reference current into a diode-connected nfet |
 | vtune1, vtune4 | input | tuning of VCO 1 and VCO 4, 0 V to vdd |
-| vtune_in | input | tuning of VCO 2 and VCO 3, fixed per corner while steering |
+| vtune_in | input | tuning of VCO 2 and VCO 3, fixed per corner and LO while steering |
 | range | input | low for coarse steering, high for fine |
 | out1p, out1n ... out4p, out4n | output | buffered outputs, each side loaded by 150 fF |
 
@@ -60,25 +81,45 @@ A phase is positive when output k leads output k + 1. Positive end detuning (vtu
 
 ## Use
 
-The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45 with its shared library (libngspice), Python 3 with numpy, and pytest are needed too.
+The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45 with its shared library (libngspice), Magic and KLayout with the sky130A kit under $PDK_ROOT, Python 3 with numpy, and pytest are needed too.
 
-Run the whole array at typical, steered, and print its frequency, output swings and three phases:
+| command | what it does |
+|---|---|
+| `make layout` | draws the core, extracts it and merges its parallel devices (build/layout/) |
+| `make demo` | the whole array at typical, steered to 45 degrees at 2.44 GHz, with its frequency, swings and phases |
+| `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs) |
+| `make plot` | doc/ewa_core.png from the drawn core |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (results/crossings.csv, doc/crossings.md) |
+| `make vco-mismatch` | 30 mismatch samples of two VCOs on one bias block, outside CI (results/vco_mismatch.csv) |
 
-    make demo
+`make demo` and `make test` install numpy and pytest with pip where they are missing.
 
-Run the measurement tests and then the whole sign-off (the command that CI runs):
+CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core at commit 7c1210f, while other runs loaded the 8-core machine (so the figures are on the high side):
 
-    make test
+| bench | corner | CPU minutes | runs in a sign-off |
+|---|---|---|---|
+| phase | tt with two mismatch samples | 35.5 in all: 5.0 for the calibration they share, the rest for twelve staircases | 3 corners and 10 samples |
+| array | tt | 5.8 | 3 |
+| tuning | tt | 4.2 | 3 here and 3 in ewa_core.toml |
+| range | tt | 3.5 | 1 |
+| bias_startup | tt | 2.4 | 3 |
+| phase_noise | slow, 85 C | 2.3 | 1 |
+| startup | slow | 0.7 | 1 |
+| replica | tt | 0.06 | 3 |
 
-`make demo` and `make test` install numpy and pytest with pip where they are missing. The phase bench takes 10 to 15 CPU minutes for each corner and mismatch sample. On 8 cores the whole sign-off took 1974 s for commit 1d68465, and .ci/run on a clean clone of commit 08cf1ac took 1725 s, ending in SIGNOFF OPEN (every failed row is on the pending list).
+The sign-off of the drawn core (DRC in both decks, LVS, extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration and fills the cores that the phase bench leaves idle. `make signoff` of commit 0ecc226, whose phase bench still ran its four staircases one after another, took 31.5 minutes of wall time on 8 cores. CI_NOTE
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | cells/ | the SPICE subcircuits, one block a file |
+| layout/ | the Magic script of the drawn core, its extraction script, the parallel-device merge and the plot script |
 | benches/ | ngspice decks and the Python scripts that run and measure them |
-| eiswave/ | the measurement package: zero-crossing phase, period-averaged frequency, lock and slip detection, Leeson arithmetic |
-| signoff/ | the sign-off configuration, the specification's limits and the pending list |
-| tests/ | pytest tests of eiswave, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review table and design failure notes |
+| eiswave/ | the measurement package: zero-crossing phase, period-averaged frequency, lock and slip detection, tank and Leeson arithmetic, tuning curves, steering |
+| signoff/ | the sign-off configurations, the specification's limits and the pending list |
+| crossings/ | the configuration and runner of the crossings |
+| sweeps/ | the single-VCO mismatch configuration and its recorder |
+| results/ | recorded runs outside CI, each with its command and commit |
+| tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | design review table, design failure notes, crossings record and plots |
