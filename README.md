@@ -44,6 +44,8 @@ Figures from the schematic and from the drawn core's extraction stand side by si
 | coarse span (stretch) | at least 60 deg | no value (a) | 55.16 deg | tt | phase |
 | model array noise (stretch) | at least 5 dB | not built | not built | tt | model_noise |
 
+The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.209 MHz and at most 17.1 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (e4bac75).
+
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, and with two misses at crossings of the specification's ranges (doc/crossings.md).
