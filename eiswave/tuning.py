@@ -19,20 +19,26 @@ class BandPoint:
     values: dict[str, float]
 
 
+def _curve(volts, freqs, needs: str, least: int):
+    """Tuning voltages and frequencies as arrays, checked: 1-D, one length, finite, rising."""
+    v = np.asarray(volts, dtype=float)
+    f = np.asarray(freqs, dtype=float)
+    if v.ndim != 1 or v.size < least or f.shape != v.shape:
+        raise MeasureError(f"{needs} two 1-D arrays of one length, at least {least} points")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
+        raise MeasureError(f"{needs} finite voltages and frequencies")
+    if np.any(np.diff(v) <= 0):
+        raise MeasureError("tuning voltages must rise strictly")
+    return v, f
+
+
 def slopes(volts, freqs) -> np.ndarray:
     """Magnitude of df/dV at every inner point, from its two neighbours.
 
     Returns one value fewer at each end than the points given.  The tuning voltages must
     rise strictly; the sign of the slope is dropped because the VCO tunes down.
     """
-    v = np.asarray(volts, dtype=float)
-    f = np.asarray(freqs, dtype=float)
-    if v.ndim != 1 or v.size < 3 or f.shape != v.shape:
-        raise MeasureError("slopes need two 1-D arrays of one length, at least 3 points")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
-        raise MeasureError("slopes need finite voltages and frequencies")
-    if np.any(np.diff(v) <= 0):
-        raise MeasureError("tuning voltages must rise strictly")
+    v, f = _curve(volts, freqs, "slopes need", 3)
     return np.abs(f[2:] - f[:-2]) / (v[2:] - v[:-2])
 
 
@@ -77,14 +83,7 @@ def band_chord_peak(volts, freqs, band: tuple[float, float]) -> float:
     (a staircase clipped at the supply) must not be given.  A curve that never reaches
     the band fails.
     """
-    v = np.asarray(volts, dtype=float)
-    f = np.asarray(freqs, dtype=float)
-    if v.ndim != 1 or v.size < 2 or f.shape != v.shape:
-        raise MeasureError("band_chord_peak needs two 1-D arrays of one length, at least 2 points")
-    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(f))):
-        raise MeasureError("band_chord_peak needs finite voltages and frequencies")
-    if np.any(np.diff(v) <= 0):
-        raise MeasureError("tuning voltages must rise strictly")
+    v, f = _curve(volts, freqs, "band_chord_peak needs", 2)
     low, high = band
     chords = [
         abs(f[i + 1] - f[i]) / (v[i + 1] - v[i])
