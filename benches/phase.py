@@ -24,7 +24,7 @@ from toprun import (
     top_deck,
 )
 
-from eiswave import bench  # toprun puts the project on the path
+from eiswave import bench, tuning  # toprun puts the project on the path
 
 # receiver band edges where the array is steered
 LO_HZ = (2.400e9, 2.4835e9)
@@ -76,6 +76,8 @@ def find_lo(env, header):
         stairs.add(name, levels)
     t, outputs = simulate(env, "tune", top_deck("phase bench: LO search", header, env.netlist, stairs))
     freqs = step_frequencies(t, outputs, stairs.edges(), window=15e-9)
+    # the steepest 0.1 V chord in the receiver band, of the locked array's common frequency
+    chord = tuning.band_chord_peak(levels, freqs, (min(LO_HZ), max(LO_HZ)))
     found = []
     for target in LO_HZ:
         for i in range(len(levels) - 1):
@@ -90,7 +92,7 @@ def find_lo(env, header):
                 f"LO {target / 1e9:.4f} GHz is outside the tuned range "
                 f"{min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz"
             )
-    return found
+    return found, chord
 
 
 def trim(env, header, los):
@@ -197,7 +199,7 @@ def calibrate(env, header):
             for line in data["log"]:
                 print(line)
             curves = [np.array(c) for c in data["curves"]]
-            return curves, data["inner"], data["k_hz"], data["shifts"], data["found"], data["trims"]
+            return curves, data["inner"], data["k_hz"], data["shifts"], data["found"], data["trims"], data["chord"]
 
         log = []
 
@@ -205,7 +207,8 @@ def calibrate(env, header):
             print(line, flush=True)
             log.append(line)
 
-        curves = find_lo(env, header)
+        curves, chord = find_lo(env, header)
+        say(f"# steepest 0.1 V chord of the tuning curve in the band: {chord / 1e9:.3f} GHz/V")
         inner, k_hz, shifts, found = trim(env, header, curves)
         say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {k_hz / 1e6:.2f} MHz")
         trims = steered_trim(env, header, curves, shifts, inner, k_hz, say)
@@ -218,11 +221,12 @@ def calibrate(env, header):
             "shifts": [float(x) for x in shifts],
             "found": [float(x) for x in found],
             "trims": trims,
+            "chord": chord,
         }
         partial = path.with_suffix(".part")
         partial.write_text(json.dumps(data))
         partial.rename(path)
-        return curves, inner, k_hz, shifts, found, trims
+        return curves, inner, k_hz, shifts, found, trims, chord
 
 
 def steer(env, lo_index, sense, curve, shift, inner, k_hz):
@@ -271,15 +275,18 @@ def main():
     nominal = env.nominal_header() if env.mismatch() else env.header
     print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {env.mismatch()}")
 
-    curves, inner, k_hz, shifts, found, trims = calibrate(env, nominal)
+    curves, inner, k_hz, shifts, found, trims, chord = calibrate(env, nominal)
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
-    # made, so each runs in a process of its own, with its own folder and one ngspice
-    # thread. The nominal runs are the longest of the sign-off, and this shortens them from
-    # about 18 to about 9 minutes; the CPU time is the same.
+    # made. A nominal run, the longest of the sign-off and the one that sets its wall time,
+    # runs them side by side, each in a process of its own with its own folder and one
+    # ngspice thread, so it takes a larger share of the cores while the mismatch samples
+    # wait. A sample runs them one after another: side by side in every run, the cores
+    # were only shared more thinly and the whole sign-off took longer.
     jobs = {}
+    workers = 1 if env.mismatch() else 4
     sys.stdout.flush()  # or the forked workers would print it again when they end
-    with concurrent.futures.ProcessPoolExecutor(4, mp_context=multiprocessing.get_context("fork")) as pool:
+    with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):
             for sense in (+1, -1):
                 jobs[index, sense] = pool.submit(steer, env, index, sense, curve, shift, trims[index], k_hz)
@@ -304,6 +311,7 @@ def main():
         spreads.append(result.spread_deg)
         ratios.append(max(amplitude_ratio(positive, amp_p), amplitude_ratio(negative, amp_n)))
 
+    report("kvco_band_chord_ghz_v", chord / 1e9, 3)
     report("inner_trim_mv", trims[0] * 1e3)
     report("coupling_mhz", k_hz / 1e6)
     report("amplitude_ratio", max(ratios))

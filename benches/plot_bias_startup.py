@@ -69,8 +69,12 @@ def main():
         ax.tick_params(labelsize=7)
     axes[0].set_ylabel("share of final value", fontsize=8)
     axes[0].legend(fontsize=7, loc="upper left", frameon=False)
+    # the core the runs simulated: its extraction once the core is drawn
+    cells = (runs / "spec" / "bias_startup" / CORNERS[0] / "cells.spice").read_text(errors="replace")
+    kind, _ = bench.netlist_header(cells, "ewa_core")
+    source = "extracted core" if kind == "extracted" else "schematic core"
     fig.text(
-        0.99, 0.01, "schematic, bias_startup bench; made by benches/plot_bias_startup.py",
+        0.99, 0.01, f"{source}, bias_startup bench; made by benches/plot_bias_startup.py",
         ha="right", va="bottom", fontsize=6, color="0.4",
     )
     fig.tight_layout(rect=(0, 0.04, 1, 1))

@@ -5,7 +5,7 @@
 .include cells/ewa_buffer.sp
 .include cells/ewa_inductor.sp
 .include cells/ewa_varloss.sp
-.param vtf=0 stair=0
+.param vtf=0
 
 * supply and reference
 VDD vdds 0 {vdd}
@@ -13,53 +13,8 @@ RDD vdds vdd 0.2
 IREF vdd iref 50u
 RREF vdd iref 1meg
 
-* all tuning inputs together, 300 ohm source
-* With stair=1 the input steps from 0 V to the supply in 0.1 V steps of 20 ns, for the
-* tuning curve; otherwise it sits at vtf*vdd.
-VT vts 0 pwl(
-+ 0 {stair*min(0.0, vdd) + (1-stair)*vtf*vdd}
-+ 20n {stair*min(0.0, vdd) + (1-stair)*vtf*vdd}
-+ 20.5n {stair*min(0.1, vdd) + (1-stair)*vtf*vdd}
-+ 40n {stair*min(0.1, vdd) + (1-stair)*vtf*vdd}
-+ 40.5n {stair*min(0.2, vdd) + (1-stair)*vtf*vdd}
-+ 60n {stair*min(0.2, vdd) + (1-stair)*vtf*vdd}
-+ 60.5n {stair*min(0.3, vdd) + (1-stair)*vtf*vdd}
-+ 80n {stair*min(0.3, vdd) + (1-stair)*vtf*vdd}
-+ 80.5n {stair*min(0.4, vdd) + (1-stair)*vtf*vdd}
-+ 100n {stair*min(0.4, vdd) + (1-stair)*vtf*vdd}
-+ 100.5n {stair*min(0.5, vdd) + (1-stair)*vtf*vdd}
-+ 120n {stair*min(0.5, vdd) + (1-stair)*vtf*vdd}
-+ 120.5n {stair*min(0.6, vdd) + (1-stair)*vtf*vdd}
-+ 140n {stair*min(0.6, vdd) + (1-stair)*vtf*vdd}
-+ 140.5n {stair*min(0.7, vdd) + (1-stair)*vtf*vdd}
-+ 160n {stair*min(0.7, vdd) + (1-stair)*vtf*vdd}
-+ 160.5n {stair*min(0.8, vdd) + (1-stair)*vtf*vdd}
-+ 180n {stair*min(0.8, vdd) + (1-stair)*vtf*vdd}
-+ 180.5n {stair*min(0.9, vdd) + (1-stair)*vtf*vdd}
-+ 200n {stair*min(0.9, vdd) + (1-stair)*vtf*vdd}
-+ 200.5n {stair*min(1.0, vdd) + (1-stair)*vtf*vdd}
-+ 220n {stair*min(1.0, vdd) + (1-stair)*vtf*vdd}
-+ 220.5n {stair*min(1.1, vdd) + (1-stair)*vtf*vdd}
-+ 240n {stair*min(1.1, vdd) + (1-stair)*vtf*vdd}
-+ 240.5n {stair*min(1.2, vdd) + (1-stair)*vtf*vdd}
-+ 260n {stair*min(1.2, vdd) + (1-stair)*vtf*vdd}
-+ 260.5n {stair*min(1.3, vdd) + (1-stair)*vtf*vdd}
-+ 280n {stair*min(1.3, vdd) + (1-stair)*vtf*vdd}
-+ 280.5n {stair*min(1.4, vdd) + (1-stair)*vtf*vdd}
-+ 300n {stair*min(1.4, vdd) + (1-stair)*vtf*vdd}
-+ 300.5n {stair*min(1.5, vdd) + (1-stair)*vtf*vdd}
-+ 320n {stair*min(1.5, vdd) + (1-stair)*vtf*vdd}
-+ 320.5n {stair*min(1.6, vdd) + (1-stair)*vtf*vdd}
-+ 340n {stair*min(1.6, vdd) + (1-stair)*vtf*vdd}
-+ 340.5n {stair*min(1.7, vdd) + (1-stair)*vtf*vdd}
-+ 360n {stair*min(1.7, vdd) + (1-stair)*vtf*vdd}
-+ 360.5n {stair*min(1.8, vdd) + (1-stair)*vtf*vdd}
-+ 380n {stair*min(1.8, vdd) + (1-stair)*vtf*vdd}
-+ 380.5n {stair*min(1.9, vdd) + (1-stair)*vtf*vdd}
-+ 400n {stair*min(1.9, vdd) + (1-stair)*vtf*vdd}
-+ 400.5n {stair*min(2.0, vdd) + (1-stair)*vtf*vdd}
-+ 420n {stair*min(2.0, vdd) + (1-stair)*vtf*vdd}
-+ )
+* all tuning inputs together, 300 ohm source, at vtf*vdd
+VT vts 0 {vtf*vdd}
 RT1 vts vtune1 300
 RTI vts vtune_in 300
 RT4 vts vtune4 300
@@ -136,14 +91,5 @@ let tank3 = v(t3p)-v(t3n)
 let tank4 = v(t4p)-v(t4n)
 wrdata tune_supply.txt tank1 tank2 tank3 tank4
 
-* tuning curve
-alterparam stair=1
-reset
-tran 5p 420n 0 10p
-let tank1 = v(t1p)-v(t1n)
-let tank2 = v(t2p)-v(t2n)
-let tank3 = v(t3p)-v(t3n)
-let tank4 = v(t4p)-v(t4n)
-wrdata tune_curve.txt tank1 tank2 tank3 tank4
 .endc
 .end

@@ -46,6 +46,10 @@ Figures from the schematic and from the drawn core's extraction stand side by si
 
 The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.209 MHz and at most 17.1 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (e4bac75).
 
+doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit 614e81d, the same figures as the sign-off run).
+
+![bias start-up](doc/bias_startup.png)
+
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, and with two misses at crossings of the specification's ranges (doc/crossings.md).
@@ -96,20 +100,20 @@ The sign-off command `signoff` must be installed (it is on the project's machine
 
 `make demo` and `make test` install numpy and pytest with pip where they are missing.
 
-CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core at commit 7c1210f, while other runs loaded the 8-core machine (so the figures are on the high side):
+CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core while other runs loaded the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 2 CPU minutes, which the figures marked (c) include; a whole sign-off run makes that check once.
 
 | bench | corner | CPU minutes | runs in a sign-off |
 |---|---|---|---|
-| phase | tt with two mismatch samples | 35.5 in all: 5.0 for the calibration they share, the rest for twelve staircases | 3 corners and 10 samples |
-| array | tt | 5.8 | 3 |
-| tuning | tt | 4.2 | 3 here and 3 in ewa_core.toml |
-| range | tt | 3.5 | 1 |
-| bias_startup | tt | 2.4 | 3 |
+| phase | tt with two mismatch samples | PHASE_CPU | 3 corners and 10 samples |
+| array | tt | 5.8 (c) | 3 |
+| range | tt | 3.5 (c) | 1 |
+| tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml |
+| bias_startup | tt | 2.4 (c); about 10 s of it in a whole run | 3 |
 | phase_noise | slow, 85 C | 2.3 | 1 |
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
 
-The sign-off of the drawn core (DRC in both decks, LVS, extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration and fills the cores that the phase bench leaves idle. `make signoff` of commit 0ecc226, whose phase bench still ran its four staircases one after another, took 31.5 minutes of wall time on 8 cores. CI_NOTE
+Figures from commit 7c1210f, but tuning from commit TUNE_COMMIT, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. CI_NOTE
 
 ## Layout of the repository
 
