@@ -104,7 +104,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 
 | bench | corner | CPU minutes | runs in a sign-off |
 |---|---|---|---|
-| phase | tt with two mismatch samples | PHASE_CPU | 3 corners and 10 samples |
+| phase | tt with two mismatch samples | 31.7 (c) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples |
 | array | tt | 5.8 (c) | 3 |
 | range | tt | 3.5 (c) | 1 |
 | tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml |
@@ -113,7 +113,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
 
-Figures from commit 7c1210f, but tuning from commit TUNE_COMMIT, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. CI_NOTE
+Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. CI_NOTE
 
 ## Layout of the repository
 
