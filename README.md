@@ -54,7 +54,7 @@ doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, and with two misses at crossings of the specification's ranges (doc/crossings.md).
 
-Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed). Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
+Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed), and again `.ci/run` on a clean clone of commit f97d609, which gave the same figures but for tuning_low at slow, 2.2757 against 2.2758 GHz. Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
 
 ## The drawn core
 
@@ -113,7 +113,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
 
-Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. CI_NOTE
+Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit f97d609, with an empty HOME, took 1586 s (26.4 minutes) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
 ## Layout of the repository
 
