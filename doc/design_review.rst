@@ -115,7 +115,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 21
      - The CPU budget counted 16 CPU minutes a run for the extracted phase bench, 32 minutes of wall time for its two waves alone, and left out the drawn core's configuration, the new array bench and any crossing kept as a row.
      - high
-     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The typical run and the ten samples share one nominal calibration within a sign-off run, each run's four staircases run side by side, and the two configurations run side by side. Only the nominal phase runs run their staircases side by side. The README records each bench's CPU minutes; CI on a clean clone of commit f97d609 took 26.4 minutes on 8 cores.
+     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The typical run and the ten samples share one nominal calibration within a sign-off run, the nominal runs run their four staircases side by side, and the two configurations run side by side. The README records each bench's CPU minutes; CI on a clean clone of commit f97d609 took 26.4 minutes on 8 cores.
      - CI wall time in the README
    * - 22
      - Faster settling by stronger coupling doubles the inner-tank coupling loss, raises the end-to-inner amplitude ratio from 1.07 to about 1.13 and the spread with it.
