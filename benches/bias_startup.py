@@ -23,6 +23,7 @@ GROUPS = {
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    bench.print_core_netlist(folder)
     t, columns = wave.read_wrdata(folder / "bias_startup.txt")
     for name in ("bankkick", "repkick"):
         if name not in columns:

@@ -15,8 +15,7 @@ def frequencies(path):
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    kind, header = bench.netlist_header((folder / "cells.spice").read_text(errors="replace"), "ewa_core")
-    print(f"# ewa_core netlist: {kind} ({header})")
+    bench.print_core_netlist(folder)
     vdd = float(os.environ["SIGNOFF_VDD"])
     high = frequencies(folder / "tune_zero.txt")
     low = frequencies(folder / "tune_supply.txt")

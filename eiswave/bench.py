@@ -1,5 +1,6 @@
 """Entry point shared by the bench scripts."""
 
+import pathlib
 import re
 import sys
 
@@ -35,3 +36,13 @@ def netlist_header(text, cell):
             kind = "extracted" if any("extracted" in line.lower() for line in header) else "schematic"
             return kind, " / ".join(header)
     raise MeasureError(f"the netlist defines no {cell}")
+
+
+def print_core_netlist(folder, cell="ewa_core"):
+    """Prints which netlist of the core a deck bench simulated, from its run's cells.spice."""
+    path = pathlib.Path(folder) / "cells.spice"
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    kind, header = netlist_header(path.read_text(errors="replace"), cell)
+    print(f"# {cell} netlist: {kind} ({header})")
+    return kind

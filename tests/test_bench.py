@@ -60,3 +60,14 @@ def test_a_cell_without_its_header_fails():
         bench.netlist_header(".subckt ewa_core a b\n.ends\n", "ewa_core")
     with pytest.raises(MeasureError, match="no header line for ewa_coupler"):
         bench.netlist_header(NETLIST, "ewa_coupler")
+
+
+def test_a_deck_bench_prints_the_core_netlist_it_got(tmp_path, capsys):
+    (tmp_path / "cells.spice").write_text("* ewa_core, extracted by the project\n.subckt ewa_core a b\n.ends\n")
+    assert bench.print_core_netlist(tmp_path) == "extracted"
+    assert "# ewa_core netlist: extracted (ewa_core, extracted by the project)" in capsys.readouterr().out
+
+
+def test_a_deck_bench_without_its_cells_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        bench.print_core_netlist(tmp_path)

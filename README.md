@@ -68,7 +68,7 @@ layout/ewa_core.tcl draws ewa_core in Magic from the kit's device generators: on
 | core tuning ends | 2.238 / 2.276 / 2.244 GHz at the supply, 2.698 / 2.657 / 2.732 GHz at 0 V (tt / slow / fast) | same run, extracted core |
 | planted layout fault | an end dummy drawn without its mirror, caught by LVS | same run |
 
-The drawing adds about 0.4 pF to each tank node, more than the plan's budget of 0.35 pF of fixed capacitance for pair, buffer, couplers, dummies and wiring together, so the fixed tank MIMs are 13 x 13 um instead of 20 x 20 um. doc/ewa_core.png is the drawn core (`make plot`, with KLayout's Python module).
+The drawing adds about 0.4 pF to each tank node (Magic's extraction in make layout, as read into cells/ewa_vco_wiring.sp), more than the plan's budget of 0.35 pF of fixed capacitance for pair, buffer, couplers, dummies and wiring together, so the fixed tank MIMs are 13 x 13 um instead of 20 x 20 um. doc/ewa_core.png is the drawn core, made by layout/plot.py (`make plot`, with KLayout's Python module) from the GDS of commit 7c1210f, which later commits leave unchanged.
 
 ![drawn core](doc/ewa_core.png)
 

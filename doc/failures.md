@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while designing, with its cause and the fix. Every figure is a schematic ngspice result with the kit's models. Where a bench is named, the figure is from that sign-off bench; the others come from one-off scratch decks run while designing, which are not kept.
+Each entry is a failure met while designing, with its cause and the fix. Every figure is an ngspice result with the kit's models, from the schematic unless the entry says the extracted core; the entries of the drawn core, the layout and the later bench fixes name their runs. Where a bench is named, the figure is from that sign-off bench; the others come from one-off scratch decks run while designing, which are not kept.
 
 ## VCO and tank
 
@@ -24,7 +24,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Spread of 12.6 degrees at slow, at the 2.4835 GHz LO.** The phase bench first detuned the ends by equal and opposite voltages. There the C-V bends sharply, so VCO 4 moved further than VCO 1, and the common shift looked to the chain like an inner offset that the trim at zero detuning cannot see. The bench now detunes the ends by equal and opposite frequencies, read from a cubic fit of the measured tuning curve (phase bench). The spread there fell to 6.4 degrees, which still misses the limit.
 
-**A trim at zero phase left the ends pulling apart at 45 degrees.** The inner input was trimmed once, at zero phase and at 2.400 GHz, and used for both LOs. On the extracted core the error (phi12 - phi34) / 2 then grew with the phase to 1.6 degrees at tt and 2.2 degrees at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses. That is an inner offset the zero-phase trim cannot see: the end and inner VCOs carry different coupler loading once the couplers pass current. It made most of the spread (5.44 degrees at slow, 3.18 at tt; phase bench on the extracted core). The bench now trims each LO at 0.69 of the coupling rate, 40 to 47 degrees, from the mean of the two senses, and the spread fell to 2.19 at slow and 1.84 at tt.
+**A trim at zero phase left the ends pulling apart at 45 degrees.** The inner input was trimmed once, at zero phase and at 2.400 GHz, and used for both LOs. On the extracted core the error (phi12 - phi34) / 2 then grew with the phase to 1.6 degrees at tt and 2.2 degrees at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses. That is an inner offset the zero-phase trim cannot see: the end and inner VCOs carry different coupler loading once the couplers pass current. It made most of the spread (5.44 degrees at slow, 3.18 at tt; phase bench on the extracted core, make signoff of commit f08543e). The bench now trims each LO at 0.69 of the coupling rate, 40 to 47 degrees, from the mean of the two senses, and the spread fell to 2.19 at slow and 1.84 at tt (make signoff of commit 0ecc226).
 
 **Lock is lost near 55 degrees, not 90.** At large phase the voltage across a coupler approaches its overdrive and the coupling current saturates, so the effective coupling rate falls as the phase grows. This limits the coarse span and is recorded in the phase bench output.
 
@@ -86,7 +86,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **ext2spice counted the end dummies' diffusion twice.** Left to itself, ext2spice gives a node's whole diffusion area to one device, and where a device has source and drain on one node (the end dummies) it counted that diffusion again, about 11 um2 of extra p junction on each end tank against the layout's 15.08 um2. The end VCOs then ran about 7 MHz low, the inner trim read +7.7 mV against -0.3 mV on the schematic, and the extracted spread at tt read 6.15 degrees. With junctions distributed over the devices (ext2spice -d) the trim reads +0.9 mV and the spread 3.62 degrees (phase bench at tt on a scratch build of the extracted core with 12 x 12 um fixed MIMs).
 
-**Tank straps of neighbouring sub-banks ran closer than the m5 spacing.** With three sub-banks, each bank's MIM columns have their own pitch (22, 25.25 and 25.7 um MIMs), so the m5 straps that rise from a lower bank's MIMs past the banks above ran 1.355 um from theirs, against 1.6 um. DRC of the first three-bank drawing flagged 40 places (KLayout) and 136 (Magic). The straps all carry the tank node of their side, so each such gap is filled with m5 where both straps run, and DRC is clean in both decks.
+**Tank straps of neighbouring sub-banks ran closer than the m5 spacing.** With three sub-banks, each bank's MIM columns have their own pitch (22, 25.25 and 25.7 um MIMs), so the m5 straps that rise from a lower bank's MIMs past the banks above ran 1.355 um from theirs, against 1.6 um. DRC of the first three-bank drawing flagged 40 places (KLayout) and 136 (Magic) (signoff run signoff/ewa_core.toml --only drc at commit d2a0b96). The straps all carry the tank node of their side, so each such gap is filled with m5 where both straps run, and DRC is clean in both decks.
 
 ## Tried and taken back
 
