@@ -52,7 +52,7 @@ doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns
 
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, and with two misses at crossings of the specification's ranges (doc/crossings.md).
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, the two stretch rows (phase_span_wide at 55.16 degrees against 60, and model_array_noise, not measured), the stability of the bias block's power-up sinks, not yet shown, and two misses at crossings of the specification's ranges (doc/crossings.md).
 
 Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed), and again `.ci/run` on a clean clone of commit f97d609, which gave the same figures but for tuning_low at slow, 2.2757 against 2.2758 GHz. Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
 
