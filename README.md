@@ -113,7 +113,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
 
-Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit f97d609, with an empty HOME, took 1586 s (26.4 minutes) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
+Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
 ## Layout of the repository
 
