@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout plot test unit signoff demo crossings vco-mismatch clean
+.PHONY: all setup build layout model plot test unit signoff demo crossings vco-mismatch clean
 
 all: test
 
@@ -15,8 +15,15 @@ setup:
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # the bench scripts are only byte-compiled, which catches a broken one early
-build: setup layout
+build: setup layout model
 	$(PYTHON) -m compileall -q eiswave benches layout sweeps crossings
+
+# Van der Pol model of the array, loaded by the benches through [spice] osdi
+model: build/ewa_array.osdi
+
+build/ewa_array.osdi: model/ewa_array.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # Drawn core, from the script to the netlist that signoff/ewa_core.toml simulates:
 # the GDS, Magic's flat netlist with sign-off's extraction settings, then identical

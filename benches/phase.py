@@ -92,7 +92,7 @@ def find_lo(env, header):
                 f"LO {target / 1e9:.4f} GHz is outside the tuned range "
                 f"{min(freqs) / 1e9:.4f} to {max(freqs) / 1e9:.4f} GHz"
             )
-    return found, chord
+    return found, chord, levels, freqs
 
 
 def trim(env, header, los):
@@ -182,24 +182,29 @@ def calibration_key(header, netlist):
     return digest.hexdigest()[:20]
 
 
-def calibrate(env, header):
+def calibrate(env, header, store=None):
     """LO curves, shifts, coupling rate and the steered trims, at the nominal devices.
 
     A mismatch sample keeps the nominal calibration, and so do the typical run and every
     other sample of the same sign-off run. The first to need it makes it, and the others
-    wait for it and read it: the bench's folder over the runs holds it for this run only.
+    wait for it and read it. It is kept in store, by default the bench's folder over the
+    runs, so it holds for this sign-off run only. The fields are those of the returned
+    dict: curves, shifts, inner, k_hz, found, trims, chord, and the search staircase's
+    levels and freqs.
     """
+    store = store or env.folder.parent
+    store.mkdir(parents=True, exist_ok=True)
     key = calibration_key(header, env.netlist)
-    path = env.folder.parent / f"calibration_{key}.json"
-    with open(env.folder.parent / f"calibration_{key}.lock", "w") as lock:
+    path = store / f"calibration_{key}.json"
+    with open(store / f"calibration_{key}.lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         if path.exists():
             data = json.loads(path.read_text())
-            print(f"# calibration from {data['made_in']} ({path.name}):")
+            print(f"# calibration from {data['made_in']} ({path}):")
             for line in data["log"]:
                 print(line)
-            curves = [np.array(c) for c in data["curves"]]
-            return curves, data["inner"], data["k_hz"], data["shifts"], data["found"], data["trims"], data["chord"]
+            data["curves"] = [np.array(c) for c in data["curves"]]
+            return data
 
         log = []
 
@@ -207,13 +212,13 @@ def calibrate(env, header):
             print(line, flush=True)
             log.append(line)
 
-        curves, chord = find_lo(env, header)
+        curves, chord, levels, freqs = find_lo(env, header)
         say(f"# steepest 0.1 V chord of the tuning curve in the band: {chord / 1e9:.3f} GHz/V")
         inner, k_hz, shifts, found = trim(env, header, curves)
         say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {k_hz / 1e6:.2f} MHz")
         trims = steered_trim(env, header, curves, shifts, inner, k_hz, say)
         data = {
-            "made_in": env.folder.name,
+            "made_in": f"{env.folder.parent.name}/{env.folder.name}",
             "log": log,
             "curves": [list(map(float, c)) for c in curves],
             "inner": inner,
@@ -222,11 +227,14 @@ def calibrate(env, header):
             "found": [float(x) for x in found],
             "trims": trims,
             "chord": chord,
+            "levels": [float(x) for x in levels],
+            "freqs": [float(x) for x in freqs],
         }
         partial = path.with_suffix(".part")
         partial.write_text(json.dumps(data))
         partial.rename(path)
-        return curves, inner, k_hz, shifts, found, trims, chord
+        data["curves"] = [np.array(c) for c in curves]
+        return data
 
 
 def steer(env, lo_index, sense, curve, shift, inner, k_hz):
@@ -275,7 +283,8 @@ def main():
     nominal = env.nominal_header() if env.mismatch() else env.header
     print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {env.mismatch()}")
 
-    curves, inner, k_hz, shifts, found, trims, chord = calibrate(env, nominal)
+    calibration = calibrate(env, nominal)
+    curves, shifts, trims, k_hz = (calibration[key] for key in ("curves", "shifts", "trims", "k_hz"))
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
     # made. A nominal run, the longest of the sign-off and the one that sets its wall time,
@@ -295,7 +304,7 @@ def main():
     spans, spreads, ratios = [], [], []
     for index, (curve, shift) in enumerate(zip(curves, shifts)):
         print(
-            f"# LO {LO_HZ[index] / 1e9:.4f} GHz: search gave {found[index] / 1e9:.4f} GHz, "
+            f"# LO {LO_HZ[index] / 1e9:.4f} GHz: search gave {calibration['found'][index] / 1e9:.4f} GHz, "
             f"common tuning {np.polyval(curve, 0.0) + shift:.4f} V, Kvco {1e-9 / curve[-2]:.3f} GHz/V, "
             f"inner trim {trims[index] * 1e3:+.2f} mV"
         )
@@ -311,7 +320,7 @@ def main():
         spreads.append(result.spread_deg)
         ratios.append(max(amplitude_ratio(positive, amp_p), amplitude_ratio(negative, amp_n)))
 
-    report("kvco_band_chord_ghz_v", chord / 1e9, 3)
+    report("kvco_band_chord_ghz_v", calibration["chord"] / 1e9, 3)
     report("inner_trim_mv", trims[0] * 1e3)
     report("coupling_mhz", k_hz / 1e6)
     report("amplitude_ratio", max(ratios))
