@@ -127,18 +127,20 @@ V4N t4n 0 {env.vdd}"""
     return grid, (np.interp(grid, *down) - np.interp(grid, *up)) / (2 * CHANNEL_DELTA)
 
 
-def tank_admittance(env, v_tune, range_level=0.0):
-    """Admittance of each loaded tank with all four driven alike, and of one inductor alone."""
+def tank_deck(env, title, v_tune, range_level, control):
+    """The whole array at its operating point, each tank driven by a 1 A AC current, and one inductor alone."""
     stairs = Staircase([10])
     for name in ("vtune1", "vtune_in", "vtune4"):
         stairs.add(name, [v_tune])
-    deck = top_deck("model bench: loaded tanks", env.header, env.netlist, stairs, range_pwl=f"{range_level:.6g}", control=False)
-    deck = "\n".join(line for line in deck.splitlines() if not line.startswith(".save")) + "\n"
-    lo, hi, points = AC_SPAN
-    lets = "\n".join(
-        f"let y{k} = 1/(v(xdut.t{k}p)-v(xdut.t{k}n))\nlet yre{k} = real(y{k})\nlet yim{k} = imag(y{k})" for k in range(1, 5)
-    )
-    extra = "\n".join(f"IA{k} xdut.t{k}n xdut.t{k}p dc 0 ac 1" for k in range(1, 5)) + f"""
+    deck = top_deck(title, env.header, env.netlist, stairs, range_pwl=f"{range_level:.6g}", control=False)
+    body, end = deck.rsplit(".end\n", 1) if deck.endswith(".end\n") else (None, None)
+    if body is None:
+        raise MeasureError("the top deck does not end in .end")
+    # every node is kept for the analysis
+    body = "\n".join(line for line in body.splitlines() if not line.startswith(".save"))
+    drives = "\n".join(f"IA{k} xdut.t{k}n xdut.t{k}p dc 0 ac 1" for k in range(1, 5))
+    return f"""{body}
+{drives}
 XLT lp ln lct ewa_inductor
 VLT lct 0 {env.vdd}
 ILT ln lp dc 0 ac 1
@@ -146,19 +148,25 @@ ILT ln lp dc 0 ac 1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin {points} {lo:.6g} {hi:.6g}
+{control}
+.endc
+.end
+"""
+
+
+def tank_admittance(env, v_tune, range_level=0.0):
+    """Admittance of each loaded tank with all four driven alike, and of one inductor alone."""
+    lo, hi, points = AC_SPAN
+    lets = "\n".join(
+        f"let y{k} = 1/(v(xdut.t{k}p)-v(xdut.t{k}n))\nlet yre{k} = real(y{k})\nlet yim{k} = imag(y{k})" for k in range(1, 5)
+    )
+    control = f"""ac lin {points} {lo:.6g} {hi:.6g}
 {lets}
 let yl = 1/(v(lp)-v(ln))
 let ylre = real(yl)
 let ylim = imag(yl)
-wrdata tank.txt yre1 yim1 yre2 yim2 yre3 yim3 yre4 yim4 ylre ylim
-.endc
-.end
-"""
-    deck = deck.replace(".end\n", extra) if deck.endswith(".end\n") else None
-    if deck is None:
-        raise MeasureError("the top deck does not end in .end")
-    folder = run_deck(env, "tank", deck)
+wrdata tank.txt yre1 yim1 yre2 yim2 yre3 yim3 yre4 yim4 ylre ylim"""
+    folder = run_deck(env, "tank", tank_deck(env, "model bench: loaded tanks", v_tune, range_level, control))
     f, columns = wave.read_wrdata(folder / "tank.txt", scale="frequency")
     return f, columns
 
@@ -309,6 +317,7 @@ def main():
         raise MeasureError("no locked step of the core to compare with")
 
     report("coupling_mhz", k_hz / 1e6)
+    report("inductance_nh", values["L"] * 1e9)
     report("tank_g_ms", values["G"] * 1e3)
     report("pair_a_ms", values["a"] * 1e3)
     report("pair_b_ms_v2", values["b"] * 1e3)

@@ -123,6 +123,58 @@ def read_wrdata(
     return data[:, 0].copy(), columns
 
 
+def read_raw(path: str | os.PathLike) -> tuple[np.ndarray, dict[str, np.ndarray]]:
+    """Read a real transient written by ngspice's ``write`` with ``filetype=binary``.
+
+    Returns ``(t, columns)`` as :func:`read_wrdata` does, with repeated times dropped. Long
+    noisy records go this way because a text table of them runs to hundreds of megabytes.
+    Raises :class:`MeasureError` for a missing file, a header without the counts, the
+    variables or a real transient's flags, a data block of the wrong length, a value that is
+    not finite, or a time that goes back.
+    """
+    p = Path(path)
+    try:
+        blob = p.read_bytes()
+    except FileNotFoundError:
+        raise MeasureError(f"{p}: no such file") from None
+    except OSError as exc:
+        raise MeasureError(f"{p}: cannot be read ({exc.strerror or exc})") from None
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{p}: no 'Binary:' line, so not a binary raw file")
+    header = blob[:marker].decode("latin-1").splitlines()
+
+    def field(name):
+        for line in header:
+            if line.startswith(name + ":"):
+                return line.split(":", 1)[1].strip()
+        raise MeasureError(f"{p}: the header has no {name!r} line")
+
+    if field("Flags").split()[0].lower() != "real":
+        raise MeasureError(f"{p}: flags {field('Flags')!r}, only a real record can be read")
+    try:
+        count, points = int(field("No. Variables")), int(field("No. Points"))
+    except ValueError:
+        raise MeasureError(f"{p}: the variable or point count is not a whole number") from None
+    start = next((k for k, line in enumerate(header) if line.startswith("Variables:")), None)
+    names = [line.split()[1] for line in header[start + 1 : start + 1 + count] if len(line.split()) >= 3] if start is not None else []
+    if len(names) != count or count < 2:
+        raise MeasureError(f"{p}: {len(names)} variables listed for a count of {count}")
+    if names[0].lower() != "time":
+        raise MeasureError(f"{p}: the first variable is {names[0]!r}, not time")
+    data = blob[marker + len(b"Binary:\n") :]
+    if len(data) != 8 * count * points:
+        raise MeasureError(f"{p}: {len(data)} bytes of data for {points} points of {count} variables")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{p}: a value is not finite")
+    t = table[:, 0]
+    if np.any(np.diff(t) < 0):
+        raise MeasureError(f"{p}: time goes back")
+    keep = np.concatenate(([True], np.diff(t) > 0.0))
+    return t[keep].copy(), {name: table[keep, k].copy() for k, name in enumerate(names) if k > 0}
+
+
 def differential(columns: dict[str, np.ndarray], p: str, n: str) -> np.ndarray:
     """Return ``columns[p] - columns[n]``.
 
