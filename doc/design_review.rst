@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, and row 26 from the extracted core's sign-off runs. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, and rows 27 to 29 from building the model. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,18 @@ The plan was reviewed before design by readers who had only the requirements and
      - high
      - Each LO gets its own trim on nominal devices at 0.69 of the coupling rate (40 to 47 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.84 / 2.19 / 1.91 degrees at tt / slow / fast and the worst sample 5.99 degrees (make signoff of commit 0ecc226).
      - phase bench (zero-phase error, slope and steered trim printed for each LO)
+   * - 27
+     - The plan takes the coupling resistance for the model from the coupler's DC value. A coupler that turns off near the negative peaks of the tank swing would pull like a larger resistance, and a linear resistor at the DC value would not agree with the core.
+     - medium
+     - The model's coupler is a triode channel, i = F(v_from) - F(v_to) with F = beta/2 q^2 and q = 2 s ln(1 + exp((v - v0) / 2s)), fitted to the coupler's conductance against the voltage of both its ends over the tank's own swing. At tt the channel reads 974 ohm with both ends at vdd and 908 ohm averaged over the swing of 0.32 V a side (v0 = 1.54 V, so it stays on over the whole cycle), and the model reads 910 ohm. The model bench prints both.
+     - model bench (coupler_r_dc_ohm, coupler_r_swing_ohm)
+   * - 28
+     - The pair's cubic fitted over the whole sweep would set the model's amplitude by the sweep's range, not by the tank.
+     - medium
+     - a and b are fitted over one cycle at the amplitude where the pair's describing function cancels the loaded tank's G from AC, so the fit matches the fundamental there. The model's amplitude is 0.648 V against the core's 0.672 V (tank 2, transient at the calibration point, dev run at tt).
+     - model bench (amplitude_v), tests of eiswave.vdp
+   * - 29
+     - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.8 degrees at 54 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees). The specification's limit is 5 degrees.
+     - medium
+     - No fix. Three drives of the model were tried (doc/failures.md, Model). The bench gives the model exactly the core's tuning voltages and reads 4.82 degrees (signoff sim of commit 27ce430). The cause in the core that holds phi23 down is not found yet.
+     - model bench (model_agreement)

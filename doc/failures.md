@@ -88,6 +88,26 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Tank straps of neighbouring sub-banks ran closer than the m5 spacing.** With three sub-banks, each bank's MIM columns have their own pitch (22, 25.25 and 25.7 um MIMs), so the m5 straps that rise from a lower bank's MIMs past the banks above ran 1.355 um from theirs, against 1.6 um. DRC of the first three-bank drawing flagged 40 places (KLayout) and 136 (Magic) (signoff run signoff/ewa_core.toml --only drc at commit d2a0b96). The straps all carry the tank node of their side, so each such gap is filled with m5 where both straps run, and DRC is clean in both decks.
 
+## Model
+
+**A .dc sweep of the extracted core took minutes.** The model bench's first tank-port sweep (321 points of differential voltage across all four tanks, core, bias and replica) fell back to dynamic gmin stepping at every point and took 2 minutes 16 seconds, and each coupler sweep a minute (dev run of benches/model.py on the netlist of the sign-off run of commit 0ecc226). The sweeps now run as transient ramps of 400 ns, which take 2 to 4 seconds. The tank port is ramped up and down and the two are averaged, so the tanks' capacitive current cancels; both coupler ramps rise, so it cancels in their difference.
+
+**The second coupler ramp started before vcg had settled.** The fast return of the tank nodes between the two coupler ramps kicked vcg through the couplers' gate capacitance, and the replica loop took some 50 ns to pull it back, so the conductance read -0.59 mS at 1.0 V. The return now takes 40 ns and is followed by a 100 ns wait.
+
+**ngspice stopped on a staircase edge in the model decks.** At the transistor decks' largest step of 16 ps the model array stopped at 220 ns with 'timestep too small' (2e-23 s left to the breakpoint), with and without couplers, and with the inductors written either as internal current nodes or as voltage contributions. At 10 ps and 5 ps it ran. The model decks use 5 ps, which costs seconds.
+
+**Three ways of driving the model against the core.** The model bench compares the adjacent phases of the extracted core and of the model at tt, 2.400 GHz, on the phase bench's staircase of end detuning (dev runs on the sign-off netlist of commit 0ecc226, both senses, the core's staircases the same in all three):
+
+| drive of the model | C(vt) fit | largest phase difference |
+|---|---|---|
+| the core's tuning voltages, inner input untrimmed | 5 nearest levels, least squares | 3.78 deg |
+| ends set by the model's own C(vt) to exactly the nominal detunings about its inner VCOs | 5 nearest levels | 7.60 deg |
+| the core's tuning voltages, inner trim included | cubic through the 4 nearest levels | 4.81 deg |
+
+The first figure was partly luck: the least-squares C(vt) put the model's inner VCOs about 1 MHz off the ends' mean, which happened to cancel the model's own middle-phase excess. The second takes the fit error out, and the model then runs 3 to 8 degrees ahead of the core and loses lock one step earlier. The bench keeps the third, which gives the model exactly the inputs the core gets: 4.82 degrees in the sign-off command's run. In every case the model's middle phase (phi23) runs ahead of the core's by up to 5 degrees near the lock edge, while the end-to-inner amplitude ratio agrees (1.052 in the model, 1.053 in the core at 45 degrees).
+
+**Text records of the noise runs were too large.** The first model noise run wrote 282 MB of wrdata table for each of its two 6.2 us records, because every 10 ps trrandom step is a breakpoint and the run took 2 ps steps. The noise source now holds each value for 20 ps (sinc^2 at 2.44 GHz is 0.992, which sets its sigma), the record is 4.2 us and it is written in ngspice's binary form (42 MB); the bench takes about a minute.
+
 ## Tried and taken back
 
 **A 5% larger inner tail made the spread worse.** The phase bench prints an end-to-inner amplitude ratio of about 1.07 near 45 degrees, so we tried 105 uA on ivco2 and ivco3 (a half unit each in ewa_bias). At slow the spread at 2.400 GHz went from 3.6 to 7.3 degrees: the middle phase was already the smallest of the three, and the stronger inner VCOs pulled it further down. The ratio stays at 1.0 and the half units were removed.
