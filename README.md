@@ -40,9 +40,9 @@ Figures from the schematic and from the drawn core's extraction stand side by si
 | single-VCO swing in transient | at least 0.4 V | 0.486 V | no core | slow | startup |
 | replica loop phase margin | at least 45 deg | 72.5 / 62.2 / 78.0 deg | no core | tt / slow / fast | replica |
 | phase noise at 1 MHz, estimate | at most -112 dBc/Hz | -114.0 dBc/Hz | no core | slow, 85 C | phase_noise |
-| model against extracted core | at most 5 deg | not built | not built | tt | model |
+| model against extracted core, largest adjacent-phase difference | at most 5 deg | no core | 4.82 deg (b) | tt | model |
 | coarse span (stretch) | at least 60 deg | no value (a) | 55.16 deg | tt | phase |
-| model array noise (stretch) | at least 5 dB | not built | not built | tt | model_noise |
+| model array noise below one VCO (stretch) | at least 5 dB | model: 6.2 dB (b) | | tt | model_noise |
 
 The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.209 MHz and at most 17.1 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (e4bac75).
 
@@ -72,6 +72,38 @@ The drawing adds about 0.4 pF to each tank node (Magic's extraction in make layo
 
 ![drawn core](doc/ewa_core.png)
 
+## The model
+
+model/ewa_array.va is a Verilog-A model of the array, which OpenVAF compiles into build/ewa_array.osdi (`make model`, and so every build). It holds four Van der Pol oscillators. Each tank is an inductor L from vdd in two halves, a capacitance C(vt) = c0 + c1 x + c2 x^2 + c3 x^3 with x = vt - vc, a loss G, and the pair's current -a v + b v^3, so the tank's net conductance at amplitude A is G - a + (3/4) b A^2. Like tank nodes of neighbouring VCOs are joined by a triode channel whose current is F(v_from) - F(v_to), with F = beta/2 q^2 and q = 2 s ln(1 + exp((v - v0) / 2s)), so the channel's conductance with both ends at v is beta (v - v0) in strong inversion and it turns off smoothly below v0. It has no event or timing constructs, which OpenVAF gets wrong.
+
+The model bench takes every parameter from runs of the extracted core at the same corner, through the sign-off header and netlist:
+
+| parameter | block run | tt value |
+|---|---|---|
+| a, b | tank-port current against differential voltage (all four tanks alike, 400 ns ramps up and down), fitted over one cycle at the amplitude where the pair cancels G | 5.08 mS, 6.86 mS/V^2 (amplitude 0.648 V) |
+| G | AC admittance of the loaded tanks at resonance, less the pair's slope at 0 V | 2.92 mS |
+| L | AC admittance of one ewa_inductor alone, as a parallel inductance at resonance | 3.02 nH |
+| C(vt) | the phase bench's tuning search of the whole array (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.357 V |
+| beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.09 mA/V^2, 1.542 V, 40.6 mV |
+
+The model bench steers the extracted core and the model with exactly the same tuning voltages, on the phase bench's staircase of end detuning at 2.400 GHz (both senses, the phase bench's calibration and inner trim at tt, which a whole sign-off run shares with the phase bench), and prints the largest difference of any adjacent phase over the steps on which the core is locked. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure (design review, row 29).
+
+The model noise bench runs the model alone at 1.25 V of tuning (2.44 GHz at tt) with a noise current across every tank, sized from .noise of the extracted core at its operating point: 15.9 pA/rtHz at a tank port. ngspice's trnoise sources cannot be seeded, so the sources are trrandom Gaussian steps with a fixed seed, each held for 20 ps, whose sigma gives the same density at the carrier. The phases come from zero crossings and their spectra from Welch's method. One VCO is the same model with the couplers taken out. In its run the single model VCO reads -116.6 dBc/Hz at 1 MHz and each output of the locked array -122.8 dBc/Hz, 6.2 dB lower, close to the 6.0 dB of four equal oscillators.
+
+(b) Model bench: `signoff sim signoff/eiswave.toml model --corner tt` of commit 27ce430. Model noise bench: `signoff sim signoff/eiswave.toml model_noise --corner tt` of commit bb6b7fa.
+
+## Planted faults
+
+Each planted fault is a patch in tests/faults/ that the sign-off command applies to a copy of the project, and each must make the named check fail.
+
+| fault | slip | caught by |
+|---|---|---|
+| dummy_unmirrored | an end dummy coupler drawn without its mirror | LVS of the drawn core (signoff/ewa_core.toml) |
+| tail_half_width | the VCO tail given half its total width, per-finger width taken for the total | startup_margin |
+| inductor_series_r | each inductor half given the whole inductor's 3.84 ohm of series resistance | startup_margin (1.479 against at least 2) |
+
+The inductor fault moves the model's parameters: on the patched netlist the model bench's block runs read G = 4.67 mS instead of 2.87 mS and an amplitude of 0.364 V instead of 0.660 V at 1.25 V of tuning (benches/model.py parameters() run on the sign-off netlist of commit 68a6c44 with the patch applied). The startup figure is from `signoff sim signoff/eiswave.toml startup` on a copy of commit 68a6c44 with the patch applied.
+
 ## Ports
 
 | port | direction | function |
@@ -87,11 +119,12 @@ A phase is positive when output k leads output k + 1. Positive end detuning (vtu
 
 ## Use
 
-The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45 with its shared library (libngspice), Magic and KLayout with the sky130A kit under $PDK_ROOT, Python 3 with numpy, and pytest are needed too.
+The sign-off command `signoff` must be installed (it is on the project's machines). It runs every bench at the typical, slow and fast corners and holds each figure to the specification; only a last line of SIGNOFF PASS is signed off. ngspice 45 with its shared library (libngspice), OpenVAF, Magic and KLayout with the sky130A kit under $PDK_ROOT, Python 3 with numpy, and pytest are needed too.
 
 | command | what it does |
 |---|---|
 | `make layout` | draws the core, extracts it and merges its parallel devices (build/layout/) |
+| `make model` | compiles the Van der Pol model with OpenVAF (build/ewa_array.osdi) |
 | `make demo` | the whole array at typical, steered to 45 degrees at 2.44 GHz, with its frequency, swings and phases |
 | `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs) |
 | `make plot` | doc/ewa_core.png from the drawn core |
@@ -112,6 +145,8 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | phase_noise | slow, 85 C | 2.3 | 1 |
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
+| model | tt | about 5 in a whole run, which shares the phase bench's calibration: the block runs, then two staircases of the core side by side and the model's runs | 1 |
+| model_noise | tt | 1.1 | 1 |
 
 Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
@@ -121,6 +156,7 @@ Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tun
 |---|---|
 | cells/ | the SPICE subcircuits, one block a file |
 | layout/ | the Magic script of the drawn core, its extraction script, the parallel-device merge and the plot script |
+| model/ | the Verilog-A Van der Pol model of the array |
 | benches/ | ngspice decks and the Python scripts that run and measure them |
 | eiswave/ | the measurement package: zero-crossing phase, period-averaged frequency, lock and slip detection, tank and Leeson arithmetic, tuning curves, steering |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
