@@ -4,7 +4,8 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout plot test unit signoff demo crossings vco-mismatch clean
+.PHONY: all setup build layout plot test unit signoff demo crossings vco-mismatch \
+	sweep-tuning sweep-lock-transient sweep-phase-noise datasheet-data datasheet-plots clean
 
 all: test
 
@@ -66,6 +67,38 @@ vco-mismatch: build
 	status=0; $(MISMATCH_RUN) || status=$$?; \
 	$(PYTHON) sweeps/record_mismatch.py build/vco_mismatch results/vco_mismatch.csv "make vco-mismatch ($(MISMATCH_RUN))" || exit 1; \
 	exit $$status
+
+# Datasheet data, outside CI. Each target keeps derived curves only, with the command and
+# commit in the table's header; the waveforms stay in build/.
+
+# tuning curves of the extracted core at the three corners; the table gets whatever corners
+# finished, and the target still fails when one did not
+TUNING_RUN = signoff sim sweeps/tuning_curves.toml tuning_curves -j $(JOBS) --out build/tuning_curves
+sweep-tuning: build
+	status=0; $(TUNING_RUN) || status=$$?; \
+	$(PYTHON) sweeps/record_tuning.py build/tuning_curves results/tuning_curves.csv "make sweep-tuning ($(TUNING_RUN))" || exit 1; \
+	exit $$status
+
+# per-cycle lock transient of the array bench's run at tt
+LOCK_RUN = signoff sim signoff/eiswave.toml array --corner tt -j 1 --out build/lock_transient
+sweep-lock-transient: build
+	$(LOCK_RUN)
+	$(PYTHON) sweeps/record_lock.py build/lock_transient results/lock_transient.csv "make sweep-lock-transient ($(LOCK_RUN))"
+
+# phase-noise terms of the sign-off row (slow corner at 85 C)
+NOISE_RUN = signoff sim signoff/eiswave.toml phase_noise -j 1 --out build/phase_noise
+sweep-phase-noise: build
+	$(NOISE_RUN)
+	$(PYTHON) sweeps/record_phase_noise.py build/phase_noise results/phase_noise_terms.csv "make sweep-phase-noise ($(NOISE_RUN))"
+
+datasheet-data: sweep-tuning sweep-lock-transient sweep-phase-noise
+
+# figures of doc/datasheet.md from the recorded tables alone, all of them unless FIGURES
+# names some (tuning_curves lock_transient phase_noise phase_curves)
+datasheet-plots:
+	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
+		$(PYTHON) -m pip install --quiet "numpy>=1.24" "matplotlib>=3.5"
+	$(PYTHON) doc/plot_datasheet.py $(FIGURES)
 
 clean:
 	rm -rf build
