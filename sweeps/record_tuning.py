@@ -11,9 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from eiswave import MeasureError, bench, record  # noqa: E402
 from record_mismatch import commit  # noqa: E402
+from tuning_curves import COLUMNS, FREE_TRAN, LOCKED_NS, WINDOW  # noqa: E402
 
 LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "eiswave.limits.toml"
-COLUMNS = ["vtune_v", "oscillator", "freq_ghz", "spread_mhz"]
 
 
 def corner_rows(folder):
@@ -52,16 +52,17 @@ def main():
         except MeasureError as error:
             problems.append(f"{corner}: {error}")
             continue
-        oscillators = {row["oscillator"] for row in gathered[corner][0]}
-        if oscillators != {"end", "inner", "array"}:
-            problems.append(f"{corner}: only {', '.join(sorted(oscillators))} rows")
+        counts = {name: sum(row["oscillator"] == name for row in gathered[corner][0]) for name in ("end", "inner", "array")}
+        if len(set(counts.values())) != 1:
+            problems.append(f"{corner}: " + ", ".join(f"{count} {name}" for name, count in counts.items()) + " rows")
 
     notes = [
         "tuning curves of the extracted core (sweeps/tuning_curves.py), every tuning input at vtune_v through 300 ohm",
         "end and inner: free-running VCOs with the couplers off (the tuning bench's circuit), mean of VCO 1 and 4 "
-        "or of VCO 2 and 3, each level a 60 ns run from the operating point judged over its last 20 ns",
-        "array: the whole circuit locked in the coarse range, mean of the four outputs, "
-        "from a staircase of 50 ns steps judged over their last 20 ns",
+        f"or of VCO 2 and 3, each level a run from the operating point ({FREE_TRAN}) judged over its last "
+        f"{WINDOW * 1e9:g} ns",
+        "array: the whole circuit locked in the coarse range, mean of the four outputs, from a staircase of "
+        f"{LOCKED_NS[1]} ns steps ({LOCKED_NS[0]} ns for the first) judged over their last {WINDOW * 1e9:g} ns",
         "spread_mhz: largest frequency difference among the VCOs of the row",
         f"made by: {command}",
         f"commit: {commit()}",

@@ -33,9 +33,10 @@ WINDOW = 20e-9
 # tuning bench, so the two ends repeat that bench's figures.
 FREE_TRAN = "tran 5p 60n 0 10p"
 
-# The chain's slowest mode decays with about 12 ns a neper, so 50 ns steps leave 30 ns to
-# settle before the last 20 ns are judged. The first step also starts the oscillators.
-LOCKED_NS = (100, 50)
+# The chain's slowest mode decays with about 12 ns a neper, and 50 ns steps still showed
+# 0.1 to 0.2 MHz between outputs above 1.3 V, so every step gets 100 ns, as in the phase
+# bench. The first one also starts the oscillators.
+LOCKED_NS = (120, 100)
 
 COLUMNS = ["vtune_v", "oscillator", "freq_ghz", "spread_mhz"]
 
