@@ -18,7 +18,7 @@ eiswave-array is a four-output LO source in SKY130 for a 2.4 GHz receiver that s
           out1p/out1n        out2p/out2n        out3p/out3n        out4p/out4n
 ```
 
-The core (ewa_core) is four ewa_vco cells and three ewa_coupler cells, with half-width dummy couplers on the end tanks so that every VCO carries the same coupler capacitance. ewa_replica forces one coarse coupler segment to a res_high_po reference and so sets the coupler gate line vcg at every corner. All circuits are hand-written SPICE in cells/, one block a file.
+The core (ewa_core) is four ewa_vco cells and three ewa_coupler cells, with half-width dummy couplers on the end tanks so that every VCO carries the same coupler capacitance. ewa_replica forces one coarse coupler segment to a res_high_po reference and so sets the coupler gate line vcg at every corner. All circuits are hand-written SPICE in cells/, one block a file. The datasheet for integrating the IP is doc/datasheet.md.
 
 ## Results
 
@@ -97,8 +97,13 @@ The sign-off command `signoff` must be installed (it is on the project's machine
 | `make plot` | doc/ewa_core.png from the drawn core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (results/crossings.csv, doc/crossings.md) |
 | `make vco-mismatch` | 30 mismatch samples of two VCOs on one bias block, outside CI (results/vco_mismatch.csv) |
+| `make sweep-tuning` | tuning curves of the extracted core at the three corners, free-running and locked, outside CI (results/tuning_curves.csv) |
+| `make sweep-lock-transient` | per-cycle swing, phase and frequency of the array bench's lock record at tt, outside CI (results/lock_transient.csv) |
+| `make sweep-phase-noise` | the phase-noise estimate's terms, outside CI (results/phase_noise_terms.csv) |
+| `make datasheet-data` | the three runs above |
+| `make datasheet-plots` | the datasheet's figures in doc/ from the recorded tables, all of them or those that FIGURES names |
 
-`make demo` and `make test` install numpy and pytest with pip where they are missing.
+`make demo` and `make test` install numpy and pytest with pip where they are missing, and `make datasheet-plots` installs matplotlib.
 
 CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core while other runs loaded the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 2 CPU minutes, which the figures marked (c) include; a whole sign-off run makes that check once.
 
@@ -125,7 +130,7 @@ Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tun
 | eiswave/ | the measurement package: zero-crossing phase, period-averaged frequency, lock and slip detection, tank and Leeson arithmetic, tuning curves, steering |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | crossings/ | the configuration and runner of the crossings |
-| sweeps/ | the single-VCO mismatch configuration and its recorder |
+| sweeps/ | the configurations, benches and recorders of the runs outside CI that results/ holds |
 | results/ | recorded runs outside CI, each with its command and commit |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
-| doc/ | design review table, design failure notes, crossings record and plots |
+| doc/ | datasheet and its plot script, design review table, design failure notes, crossings record and plots |

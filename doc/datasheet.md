@@ -1,0 +1,190 @@
+# eiswave-array datasheet
+
+eiswave-array is a four-output LO source in SKY130 for a 2.4 GHz receiver that steers a four-antenna beam. Four identical NMOS cross-coupled LC VCOs are joined in a chain by pfet_01v8 couplers in triode. When the two end VCOs are detuned in opposite senses, the chain locks at the centre frequency with an equal phase step between neighbouring outputs, so two voltages set the beam angle continuously. The range pin chooses coarse steering (weak coupling, wide span) or fine steering (strong coupling). Each output has a differential source follower that drives 150 fF of mixer switch gates per side.
+
+```
+             vtune1          vtune_in (VCO 2 and 3)         vtune4
+               |                |              |               |
+ iref --> [ewa_bias] -- tail, follower and replica currents, varactor gate biases vbg1/vbg2
+               |                |              |               |
+           +-------+  coupler +-------+ coupler +-------+ coupler +-------+
+ dummy --- | VCO 1 | ======== | VCO 2 | ======== | VCO 3 | ======== | VCO 4 | --- dummy
+           +-------+    ||    +-------+    ||    +-------+    ||    +-------+
+               |        ||        |        ||        |        ||        |
+            [L 3 nH]    ||     [L 3 nH]    ||     [L 3 nH]    ||     [L 3 nH]   (off core)
+               |     vcg, vcgf    |                  |                  |
+          [follower] <- [ewa_replica] <- range  [follower]         [follower]
+               |                  |                  |                  |
+          out1p/out1n        out2p/out2n        out3p/out3n        out4p/out4n
+```
+
+The IP is the subcircuit ewa_top. Its drawn core (ewa_core) contains the four VCOs, the three couplers and the half-width dummy couplers that give the end tanks the same coupler capacitance as the inner ones. The four 3 nH centre-tapped inductors are off core. The followers, the bias bank and the replica loop that sets the coupler gate line vcg are not drawn yet, so every figure below simulates them as schematics with estimated wire loads, around either the extracted core or a schematic VCO.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | input | 50 uA reference current, sourced into a diode-connected nfet |
+| vtune1, vtune4 | input | tuning of VCO 1 and VCO 4, 0 V to vdd |
+| vtune_in | input | tuning of VCO 2 and VCO 3, 0 V to vdd, held at the LO's common tuning plus a small trim while steering |
+| range | input | CMOS level, low for coarse steering, high for fine |
+| out1p, out1n ... out4p, out4n | output | buffered differential outputs, each side loaded by 150 fF |
+
+A phase is positive when output k leads output k + 1. Raising VCO 1 and lowering VCO 4 (vtune1 lower, vtune4 higher, because the VCOs tune down) gives positive phases. The tuning inputs are high impedance at DC. The testbenches drive them, and the range pin, through 300 ohm, and the phase-noise figure counts the thermal noise of that source.
+
+## Operating conditions
+
+| parameter | min | typical | max | unit |
+|---|---|---|---|---|
+| supply vdd | 1.62 | 1.80 | 1.98 | V |
+| temperature | -40 | 27 | 85 | C |
+| reference current iref | | 50 | | uA |
+| tuning inputs | 0 | | vdd | V |
+| load on each output side (cap_mim_m3_1) | | 150 | | fF |
+| inductor, differential, centre tap on vdd | | 3 | | nH |
+| inductor Q at 2.44 GHz | | 12 | | |
+
+Every row of the electrical characteristics is judged at these three corners, or at those its condition names:
+
+| corner | transistors | vdd | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.80 V | 27 C | typical |
+| slow | ss | 1.62 V | -40 C | high |
+| fast | ff | 1.98 V | 85 C | low |
+
+The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. Two figures miss there, and they are listed under open items.
+
+## Electrical characteristics
+
+Min and max are the extremes over the corners of the row, and typical is the tt value. A row judged at one corner other than tt shows its value in the column that its limit bounds. The limits are the specification's, and the row names in parentheses are those of the sign-off configuration. "Extracted" means the extracted core inside the whole circuit. "Schematic VCO" is one schematic ewa_vco loaded with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. The runs are listed at the end of this page.
+
+| figure | condition | min | typical | max | limit | source | run |
+|---|---|---|---|---|---|---|---|
+| adjacent-output phase span (phase_span) | coarse, ends detuned in opposite senses, worse of the 2.400 and 2.4835 GHz LOs | 53.07 deg | 55.16 deg | 55.16 deg | at least 45 deg | extracted | S |
+| phase span at typical (phase_span_typical) | the same, tt only | | 55.16 deg | | at least 45 deg | extracted | S |
+| phase spread (phase_spread) | coarse, span up to 45 deg, inner input fixed per corner and LO, no per-element trim | 1.84 deg | 1.84 deg | 2.19 deg | at most 5 deg | extracted | S |
+| phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim | 3.82 deg | | 5.99 deg | at most 8 deg | extracted | S |
+| fine over coarse slope (fine_slope_ratio) | tt, degrees per MHz of end detuning near zero phase | | 0.394 | | at most 0.5 | extracted | S |
+| lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 95 ns | 100 ns | 105 ns | at most 150 ns | extracted | S |
+| output swing (output_swing) | smallest of the four, peak differential, locked as for the lock time | 0.455 V | 0.466 V | 0.466 V | at least 0.4 V | extracted | S |
+| free-running frequency, tuning at the supply (tuning_low) | all tuning inputs at vdd, couplers off, highest of the four VCOs | 2.238 GHz | 2.238 GHz | 2.276 GHz | at most 2.30 GHz | extracted | S |
+| free-running frequency, tuning at 0 V (tuning_high) | all tuning inputs at 0 V, couplers off, lowest of the four VCOs | 2.657 GHz | 2.698 GHz | 2.732 GHz | at least 2.60 GHz | extracted | S |
+| start-up margin gm Rp / 2 (startup_margin) | slow, loaded tank, worst over the tuning range | 2.48 | | | at least 2 | schematic VCO | S |
+| single-VCO swing in transient (startup_transient) | slow, peak differential on 150 fF | 0.486 V | | | at least 0.4 V | schematic VCO | S |
+| replica loop phase margin (replica_stability) | worse of coarse and fine | 62.2 deg | 72.5 deg | 78.0 deg | at least 45 deg | schematic replica | S |
+| phase noise at 1 MHz (phase_noise) | one VCO, slow corner at 85 C, worst over the receiver band, estimate | | | -114.0 dBc/Hz | at most -112 dBc/Hz | schematic VCO | S, N |
+| total power (power) | whole circuit locked as for the lock time, judged at tt | 36.9 mW | 43.4 mW | 50.3 mW | at most 60 mW | extracted | S |
+| bias start-up (bias_startup_time, the project's own row) | bias outputs and vcg within 2% of final, from the start of a 10 ns supply ramp | 24.8 ns | 24.8 ns | 29.5 ns | at most 30 ns | extracted | S |
+| model against extracted core (model_agreement) | tt, coarse, largest phase difference across the span | not measured yet | | | at most 5 deg | model against extracted | |
+| wide coarse span (phase_span_wide, stretch) | tt | | 55.16 deg | | at least 60 deg, missed | extracted | S |
+| array phase noise below one VCO (model_array_noise, stretch) | tt | not measured yet | | | at least 5 dB | model | |
+
+The power row is judged at tt only. Its min and max are the slow and fast values that the same testbench prints.
+
+## Tuning
+
+All three tuning inputs together move the locked array from 2.23 to 2.27 GHz at the supply up to 2.65 to 2.72 GHz at 0 V, depending on the corner. The receiver band lies near 1.1 to 1.4 V at every corner, where the C-V of the three staggered varactor sub-banks is steepest. The dashed and dotted curves are the free-running end and inner VCOs with the couplers held off, which is how the tuning rows are judged. The solid curve is the whole array, locked in the coarse range with every input at the same voltage. It runs 5 to 14 MHz below the mean of the free-running VCOs, and 7 to 10 MHz below in the receiver band, because the conducting couplers load every tank.
+
+![tuning curves](tuning_curves.png)
+
+Tuning curves of the extracted core at the three corners (results/tuning_curves.csv, run T). The grey band is the receiver band, and the two lines are the limits of tuning_low and tuning_high at the ends of the range.
+
+The steepest 0.1 V chord of the locked curve in the receiver band is 0.401 GHz/V at tt, 0.410 GHz/V at slow and 0.378 GHz/V at fast. With the couplers off, the four VCOs of the drawn core lie within 9 MHz of each other at every corner and tuning voltage. The inner trim below takes up the part of that offset which the chain still sees once it is locked.
+
+## Setting the phase
+
+For weak coupling the adjacent phase follows
+
+    sin(phase) = end detuning / coupling rate
+
+where the end detuning is the frequency by which VCO 1 is raised and VCO 4 is lowered, as read off the locked array's tuning curve, and the coupling rate k is set by the couplers, the replica and the tanks. We set a phase in four steps:
+
+1. Read the common tuning v0 for the LO off the locked array's curve, and put vtune_in at v0 plus the inner trim of the table below.
+2. Choose the end detuning d = k sin(phase).
+3. Put vtune1 at the voltage that gives LO + d on the same curve, and vtune4 at the voltage that gives LO - d. The ends must be detuned by equal frequencies, not equal voltages, because the C-V bends and a common shift of the two ends looks to the chain like an inner offset.
+4. Leave 100 ns or more after a change before the phase is used. The slowest mode of the chain decays with about 12 ns a neper, slower near the lock edge.
+
+The constants below were measured by the phase testbench on the extracted core in run S. The coupling rate comes from a 10 mV end-detuning probe at the 2.400 GHz LO, and the trim is the inner offset that makes phi12 and phi34 agree at about 42 degrees. Kvco is given as a magnitude.
+
+| corner | coupling rate k, coarse | LO | common tuning v0 | Kvco at the LO | inner trim |
+|---|---|---|---|---|---|
+| tt | 29.90 MHz | 2.400 GHz | 1.357 V | 0.400 GHz/V | +1.34 mV |
+| tt | | 2.4835 GHz | 1.105 V | 0.277 GHz/V | +3.94 mV |
+| slow | 28.17 MHz | 2.400 GHz | 1.339 V | 0.363 GHz/V | +3.69 mV |
+| slow | | 2.4835 GHz | 1.090 V | 0.380 GHz/V | +0.08 mV |
+| fast | 32.98 MHz | 2.400 GHz | 1.376 V | 0.374 GHz/V | +0.44 mV |
+| fast | | 2.4835 GHz | 1.140 V | 0.299 GHz/V | +4.12 mV |
+
+The sine law holds only for small phases. Near 45 degrees the voltage across each coupler approaches its overdrive and the coupling current saturates, so the phase runs ahead of the law, and the chain loses lock near 55 degrees (the span row). At tt, an end detuning of 20.63 MHz (0.69 k) gives 46.7 degrees at 2.400 GHz but 40.8 degrees at 2.4835 GHz, so the effective coupling rate also grows by about 11% across the band. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
+
+As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.60 MHz gave 6.85 degrees, so k = 3.60 / sin(6.85 deg) = 30.2 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 35.2 and 30.0 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 20.70 MHz. That put vtune1 at 1.182 V, vtune_in at 1.247 V and vtune4 at 1.307 V, and the array locked at 2.4392 GHz with phases of 42.7, 45.1 and 46.0 degrees. This testbench applies no inner trim, so its phases spread by 3.4 degrees rather than the 1.8 of the phase row.
+
+The range pin switches the wider fine coupler segment in. At tt the coarse range gives 1.77 degrees per MHz of end detuning near zero phase and the fine range 0.70, so fine steering needs about 2.5 times the end detuning for the same small phase. The fine range's span and spread are not rows of the specification and have not been measured.
+
+## Start-up and lock
+
+The supply, iref and the tuning inputs ramp up together over 10 ns. The oscillation waits for the bias bank, which settles within 30 ns (bias_startup_time), so it grows from about 20 ns at tt and reaches full swing by 27 ns, with the frequency about 20 MHz above the LO. The phases then walk to their final values as the chain's slowest mode decays. Output 1 against output 4 is within 3 degrees of its final 133.8 degrees by 78 ns. The array counts as locked from the start of the first 20 ns window after which every window has its four frequencies within 0.1 MHz and its adjacent phases within 3 degrees of their final values, which gives the lock time of 100 ns.
+
+Because ngspice devices are silent in transient, the testbench starts each VCO with a 100 uA, 0.2 ns current kick into one tank node just after the ramp. By the time the bias comes up, the kicks have decayed to tens of microvolts, about the thermal noise of a tank, so we expect a part that starts from noise to start at about the same time.
+
+![lock transient](lock_transient.png)
+
+Lock of the whole circuit at tt from the start of the supply ramp (grey), steered to 45 degrees at 2.44 GHz, extracted core (results/lock_transient.csv, run L). One point is drawn for every second cycle of output 1 once every output swings 10 mV. The dashed line is the lock time.
+
+## Phase noise
+
+The phase-noise figure is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient. The Leeson part takes the loaded-tank Q from AC runs and the noise factor from .noise at the balanced operating point. Three FM terms add the noise of the 300 ohm tuning source, of the varactor gate feeds and of the gate biases, each through the Kvco at the worst point of the band.
+
+![phase noise](phase_noise.png)
+
+Phase-noise terms of one VCO at the slow corner and 85 C, schematic VCO with ewa_vco_wiring (results/phase_noise_terms.csv, run N). Each term is drawn from its 1 MHz value at -20 dB per decade.
+
+At 1 MHz the Leeson part gives -117.5 dBc/Hz, with a loaded Q of 7.62 and a noise factor of 4.60 at the worst point of the band (2.400 GHz, Kvco 0.415 GHz/V). The gate feeds are the largest FM term at -119.3 dBc/Hz, and the tuning source and the gate biases add -122.9 and -123.1, for a total of -114.0 dBc/Hz against the limit of -112. Every term falls at 20 dB per decade from 100 kHz to 10 MHz, because the Leeson part flattens only above f0 / 2Q = 157 MHz and the FM sources are taken as white. The estimate holds no flicker noise, and the gate-bias noise was taken at 1 MHz only, so the curves read low below the flicker corner, which has not been estimated.
+
+Noise on the tuning inputs adds in the same way. At the peak in-band Kvco of 0.415 GHz/V, 1 nV/rtHz on all three inputs together gives -130.6 dBc/Hz at 1 MHz. A tuning DAC and filter with 10 nV/rtHz in place of the 300 ohm source would take the total to about -109 dBc/Hz and miss the limit.
+
+## Phase against end detuning
+
+![phase against end detuning](phase_curves.png)
+
+Adjacent phase against end detuning in both ranges at the three corners. The curves are the Van der Pol model and the markers the extracted core at a few anchor points. It has not been measured yet, and the figure will be drawn from results/sweep_phase.csv once that table has been recorded.
+
+## Drawn core
+
+The core is drawn in Magic from the kit's device generators. It places one VCO cell four times at an equal pitch with the couplers midway between neighbouring tanks. The inductor ports leave on m5 at the top edge, and the coupler gate lines vcg and vcgf are shielded.
+
+| figure | value | source | run |
+|---|---|---|---|
+| size | 1050.6 x 123.5 um, 0.130 mm2 (goal at most 0.15 mm2) | layout script | S |
+| DRC | clean in the kit's KLayout deck and in Magic's full rules | drawn core | S |
+| LVS | 148 devices and 21 ports match cells/ewa_core.sp | drawn core | S |
+| extracted capacitance | 15.2 pF of wiring, every capacitor kept | extraction | S |
+
+![drawn core](ewa_core.png)
+
+## Open items
+
+These items stand in the project's pending list, each with the best figure so far.
+
+| item | state |
+|---|---|
+| model_agreement | The Van der Pol model, its testbenches and the planted fault that must move one of its figures are not built yet, so the row is not measured. |
+| model_array_noise (stretch) | Not measured, because it needs the model. |
+| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). The couplers saturate near 55 degrees and the chain loses lock there. |
+| start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
+| bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
+| power-up sinks of the bias block | The sinks on vbg1 and vbg2 are feedback loops whose stability has not been shown yet. |
+| lock range and dense phase curves | Not recorded yet, and so the phase-curve figure above is missing. |
+
+## Runs
+
+| run | command | commit | what it covers |
+|---|---|---|---|
+| S | `make signoff` (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 0ecc226 | every row of the specification, and the drawn core's DRC, LVS and size |
+| T | `make sweep-tuning` | 6d93c51 | tuning curves at the three corners, extracted core |
+| L | `make sweep-lock-transient` | 6d93c51 | lock transient at tt, extracted core |
+| N | `make sweep-phase-noise` | 6d93c51 | phase-noise terms, slow corner at 85 C, schematic VCO |
+| C | `make crossings` | 7c1210f | each block's shortest testbench at five crossings of the specification's ranges |
+
+Run S is the latest whole sign-off run. Later commits change no cell, layout script or limit, only how the testbenches order and print their runs, and a later CI run of commit f97d609 on a clean clone gave the same figures but for tuning_low at slow (2.2757 against 2.2758 GHz). Runs T, L and N repeat the figures of run S that they share, but for tuning_low at slow, which run T also gives as 2.2757 GHz. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
