@@ -2,6 +2,7 @@
 """Model bench: the Van der Pol array against the extracted core, coarse mode, one LO."""
 
 import concurrent.futures
+import json
 import multiprocessing
 import subprocess
 import sys
@@ -289,6 +290,8 @@ def main():
     values, figures = parameters(env, v_common, calibration["levels"], calibration["freqs"])
     card = model_card(values)
     print(f"# model card: {card}")
+    # kept for runs of the model outside the bench (make span-attempts)
+    (env.folder / "model_card.json").write_text(json.dumps({"corner": env.corner, "vdd": env.vdd, "k_hz": k_hz, **values}, indent=1))
 
     # transistor staircases side by side, the model's after them
     sys.stdout.flush()

@@ -76,9 +76,9 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 | phase noise at 1 MHz (phase_noise) | one VCO, slow corner at 85 C, worst over the receiver band, estimate | | | -114.0 dBc/Hz | at most -112 dBc/Hz | schematic VCO | S, N |
 | total power (power) | whole circuit locked as for the lock time, judged at tt | 36.9 mW | 43.4 mW | 50.3 mW | at most 60 mW | extracted | S |
 | bias start-up (bias_startup_time, the project's own row) | bias outputs and vcg within 2% of final, from the start of a 10 ns supply ramp | 24.8 ns | 24.8 ns | 29.5 ns | at most 30 ns | extracted | S |
-| model against extracted core (model_agreement) | tt, coarse, largest phase difference across the span | not measured yet | | | at most 5 deg | model against extracted | |
+| model against extracted core (model_agreement) | tt, coarse, 2.400 GHz, both senses, largest adjacent-phase difference over the core's locked steps | | 4.82 deg | | at most 5 deg | model against extracted | M |
 | wide coarse span (phase_span_wide, stretch) | tt | | 55.16 deg | | at least 60 deg, missed | extracted | S |
-| array phase noise below one VCO (model_array_noise, stretch) | tt | not measured yet | | | at least 5 dB | model | |
+| array phase noise below one VCO (model_array_noise, stretch) | tt, 2 to 6 MHz, noise sized from .noise of the extracted core | | 6.2 dB | | at least 5 dB | model | MN |
 
 The power row is judged at tt only. Its min and max are the slow and fast values that the same testbench prints.
 
@@ -150,6 +150,12 @@ Noise on the tuning inputs adds in the same way. At the peak in-band Kvco of 0.4
 
 Adjacent phase against end detuning in both ranges at the three corners. The curves are the Van der Pol model and the markers the extracted core at a few anchor points. It has not been measured yet, and the figure will be drawn from results/sweep_phase.csv once that table has been recorded.
 
+## Behavioural model
+
+model/ewa_array.va is a Verilog-A model of the array for system simulation (compiled with OpenVAF, loaded in ngspice as an OSDI device). It has four Van der Pol oscillators, each with L, C(vt) as a cubic in its tuning voltage, a loss G and the pair's current -a v + b v^3, and a triode channel between like tank nodes of neighbouring VCOs. The model testbench fits every parameter at the corner it runs from runs of the extracted core (README, The model). At tt the card is L = 3.02 nH, G = 2.92 mS, a = 5.08 mS, b = 6.86 mS/V^2 (an amplitude of 0.648 V against the core's 0.672 V), C = 1.451 pF at 1.357 V, and a channel of 4.09 mA/V^2 that turns off below 1.542 V (run M).
+
+Steered with the same tuning voltages as the extracted core, the model's adjacent phases agree within 4.82 degrees over the core's locked range at tt (run M). The error grows towards the lock edge, where the model's middle phase runs ahead of the core's. With noise currents sized from .noise of the extracted core, one model VCO reads -116.6 dBc/Hz at 1 MHz and each output of the locked array 6.2 dB less (run MN), close to the 6.0 dB of four equal oscillators.
+
 ## Drawn core
 
 The core is drawn in Magic from the kit's device generators. It places one VCO cell four times at an equal pitch with the couplers midway between neighbouring tanks. The inductor ports leave on m5 at the top edge, and the coupler gate lines vcg and vcgf are shielded.
@@ -169,8 +175,6 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | item | state |
 |---|---|
-| model_agreement | The Van der Pol model, its testbenches and the planted fault that must move one of its figures are not built yet, so the row is not measured. |
-| model_array_noise (stretch) | Not measured, because it needs the model. |
 | phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). The couplers saturate near 55 degrees and the chain loses lock there. |
 | start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
 | bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
@@ -181,7 +185,9 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | run | command | commit | what it covers |
 |---|---|---|---|
-| S | `make signoff` (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 0ecc226 | every row of the specification, and the drawn core's DRC, LVS and size |
+| S | `make signoff` (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 0ecc226 | every row of the specification but the model's, and the drawn core's DRC, LVS and size |
+| M | `signoff sim signoff/eiswave.toml model --corner tt` | 27ce430 | the model against the extracted core |
+| MN | `signoff sim signoff/eiswave.toml model_noise --corner tt` | bb6b7fa | the model's array noise |
 | T | `make sweep-tuning` | 6d93c51 | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | 6d93c51 | lock transient at tt, extracted core |
 | N | `make sweep-phase-noise` | 6d93c51 | phase-noise terms, slow corner at 85 C, schematic VCO |
