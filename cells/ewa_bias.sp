@@ -174,6 +174,10 @@ XN2O o2 m2 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 * OTA can turn it off, and the tap undershoots by hundreds of mV.
 XN2S vbg2 o2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN2R o2 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Miller capacitor of about 0.1 pF across the sink. It brings the crossover down from near
+* 0.5 GHz, among the mirror poles, to 150 MHz or less. Without it the tap oscillates while
+* the sink carries about 1 mA.
+XC2M o2 vbg2 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * vbg1 sink, sensing vbg1 through s1
 XN1A d1a s1 t1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -188,4 +192,5 @@ XN1M m1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4
 XN1O o1 m1 vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN1S vbg1 o1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XN1R o1 holdb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XC1M o1 vbg1 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ends ewa_bias
