@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, and row 26 from the extracted core's sign-off runs. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, and row 27 from the loop-gain bench of the bias block's power-up sinks. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,8 @@ The plan was reviewed before design by readers who had only the requirements and
      - high
      - Each LO gets its own trim on nominal devices at 0.69 of the coupling rate (40 to 47 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.84 / 2.19 / 1.91 degrees at tt / slow / fast and the worst sample 5.99 degrees (make signoff of commit 0ecc226).
      - phase bench (zero-phase error, slope and steered trim printed for each LO)
+   * - 27
+     - The power-up sinks on vbg1 and vbg2 are loops that had not been shown stable. Each OTA drove only its sink's gate, so it reached several GHz of gain-bandwidth and each loop crossed over at 340 to 540 MHz among the mirror poles. With hold high and 30 uA to 3 mA of sink current, the worst phase margin was 15.0 / -2.9 / 19.0 deg for vbg1 and -6.9 / -9.6 / -3.0 deg for vbg2 at tt / slow / fast, and a 100 uA load step at 1 mA grew into a sustained oscillation. In the power-up transient the taps crossed their held value 9 to 13 times before settling.
+     - high
+     - A 0.1 pF MIM from each tap to its sink gate (Miller compensation). The worst margin is now 71.6 / 75.6 / 69.3 deg for vbg1 and 54.4 / 59.3 / 50.5 deg for vbg2, with crossovers of 54 to 151 MHz, and the load step swings back by 5 to 24 % of its peak. The slower loop lets each tap dip further after the ramp, and only the divider pulls it back up, so the taps come within 2 mV of their final value once hold falls, at 47 / 60 / 42 ns against 29 / 44 / 37 ns before, and the sink gates' release couples a 21 mV spike of 0.3 ns into the taps. bias_startup still reads 24.8 / 29.5 / 28.6 ns and the array locks in 90 / 95 / 90 ns against 100 / 105 / 95 ns. All figures are from schematic ewa_bias on the extracted core (signoff sim of commits 53b1a0f and 837022d, the transient figures read from the bias_startup record). At tt the bench's loop gain agrees with a Tian probe at the sink gate of a scratch copy of ewa_bias whose gate was split off, to 1 % in crossover and 0.6 deg in phase.
+     - bias_sink bench (rows bias_sink_margin_vbg1 and bias_sink_margin_vbg2), bias_startup and array benches

@@ -30,12 +30,13 @@ Figures from the schematic and from the drawn core's extraction stand side by si
 | phase spread over the span up to 45 deg | at most 5 deg | no value (a) | 1.84 / 2.19 / 1.91 deg | tt / slow / fast | phase |
 | phase spread, worst of 10 mismatch samples | at most 8 deg | no value (a) | 5.99 deg | tt | phase |
 | fine over coarse slope | at most 0.5 | 0.392 | 0.394 | tt | range |
-| lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 90 / no value (a) / 65 ns | 100 / 105 / 95 ns | tt / slow / fast | array |
+| lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 80 / no value (a) / 70 ns (b) | 90 / 95 / 90 ns (b) | tt / slow / fast | array |
 | smallest output swing, peak differential | at least 0.4 V | 0.459 / no value (a) / 0.456 V | 0.466 / 0.455 / 0.461 V | tt / slow / fast | array |
 | total power | at most 60 mW | 43.4 mW (50.1 at fast) | 43.4 mW (36.9 / 50.3 at slow / fast) | tt | array |
 | free-running frequency, tuning at the supply | at most 2.30 GHz | **2.404 / 2.461 / 2.404** GHz (a) | 2.238 / 2.276 / 2.244 GHz | tt / slow / fast | tuning |
 | free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.058 / 3.008 / 3.096 GHz (a) | 2.698 / 2.657 / 2.732 GHz | tt / slow / fast | tuning |
 | bias outputs and vcg within 2% (project's own row) | at most 30 ns | 25.8 / 29.9 / 26.9 ns | 24.8 / 29.5 / 28.6 ns | tt / slow / fast | bias_startup |
+| power-up sink loops, worst phase margin (project's own rows) | at least 45 deg | vbg1 71.6 / 75.5 / 69.2, vbg2 55.1 / 59.7 / 51.0 deg (b) | vbg1 71.6 / 75.6 / 69.3, vbg2 54.4 / 59.3 / 50.5 deg (b) | tt / slow / fast | bias_sink |
 | start-up margin gm Rp / 2 | at least 2 | 2.48 | no core | slow | startup |
 | single-VCO swing in transient | at least 0.4 V | 0.486 V | no core | slow | startup |
 | replica loop phase margin | at least 45 deg | 72.5 / 62.2 / 78.0 deg | no core | tt / slow / fast | replica |
@@ -52,7 +53,9 @@ doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns
 
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, the two stretch rows (phase_span_wide at 55.16 degrees against 60, and model_array_noise, not measured), the stability of the bias block's power-up sinks, not yet shown, and two misses at crossings of the specification's ranges (doc/crossings.md).
+(b) The power-up sinks on vbg1 and vbg2 got a 0.1 pF Miller capacitor each in commit 837022d, because they had no phase margin before (doc/design_review.rst, row 27). These figures are from `signoff sim signoff/eiswave.toml array bias_sink` of that commit, with and without `--schematic`. The same runs of commit 53b1a0f, without the capacitors, locked in 100 / 105 / 95 ns on the extracted core and 90 / 65 ns on the schematic, and gave the other array figures to the digits shown.
+
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, the two stretch rows (phase_span_wide at 55.16 degrees against 60, and model_array_noise, not measured), and two misses at crossings of the specification's ranges (doc/crossings.md).
 
 Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed), and again `.ci/run` on a clean clone of commit f97d609, which gave the same figures but for tuning_low at slow, 2.2757 against 2.2758 GHz. Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
 
@@ -109,6 +112,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | range | tt | 3.5 (c) | 1 |
 | tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml |
 | bias_startup | tt | 2.4 (c); about 10 s of it in a whole run | 3 |
+| bias_sink | tt | 4.7 (c); about 50 s of it in a whole run | 3 |
 | phase_noise | slow, 85 C | 2.3 | 1 |
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
