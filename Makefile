@@ -5,7 +5,7 @@ JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup build layout model plot test unit signoff demo crossings vco-mismatch \
-	sweep-tuning sweep-lock-transient sweep-phase-noise datasheet-data datasheet-plots clean
+	sweep-tuning sweep-lock-transient sweep-phase-noise datasheet-data datasheet-plots span-attempts clean
 
 all: test
 
@@ -106,6 +106,12 @@ datasheet-plots:
 	@$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || \
 		$(PYTHON) -m pip install --quiet "numpy>=1.24" "matplotlib>=3.5"
 	$(PYTHON) doc/plot_datasheet.py $(FIGURES)
+
+# model runs towards the stretch span, from the model card of a sign-off run at tt;
+# writes results/span_attempts.csv
+CARD ?= build/signoff/eiswave/spec/model/tt/model_card.json
+span-attempts: model
+	$(PYTHON) sweeps/span_attempts.py $(CARD) results/span_attempts.csv "make span-attempts CARD=$(CARD)"
 
 clean:
 	rm -rf build

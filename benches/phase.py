@@ -174,11 +174,15 @@ def steered_trim(env, header, los, shifts, inner, k_hz, say=print):
 
 
 def calibration_key(header, netlist):
-    """Hash of the nominal header and the cells, less the run's name and seed lines."""
+    """Hash of the nominal header and the cells, less comments and the run's seed line.
+
+    The cells of each bench open with a comment naming the bench, so the model bench finds
+    the phase bench's calibration of the same circuit.
+    """
     text = re.sub(r"(?im)^(\*.*|\.option\s+seed\s*=.*)$", "", header.read_text())
     text = re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", ".param MC_MM_SWITCH=0", text)
     digest = hashlib.sha256(text.encode())
-    digest.update(netlist.read_bytes())
+    digest.update(re.sub(r"(?m)^\*.*$", "", netlist.read_text(errors="replace")).encode())
     return digest.hexdigest()[:20]
 
 

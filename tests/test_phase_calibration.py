@@ -29,9 +29,15 @@ def test_a_sample_shares_the_typical_run_calibration(tmp_path):
     assert key(tmp_path) == key(tmp_path, name="tt sample 5", seed=5, switch=1)
 
 
+def test_another_bench_of_the_same_circuit_shares_it(tmp_path):
+    assert key(tmp_path, cells="* The cells of bench phase\nR1 a b 1k\n") == key(
+        tmp_path, cells="* The cells of bench model\nR1 a b 1k\n"
+    )
+
+
 def test_another_corner_or_circuit_has_its_own(tmp_path):
     typical = key(tmp_path)
-    assert key(tmp_path, cells="* other cells\n") != typical
+    assert key(tmp_path, cells="* cells\nR1 a b 1k\n") != typical
     header = tmp_path / "slow.spice"
     header.write_text(HEADER.format(name="slow", switch=0, seed=1).replace(" tt\n", " ss\n"))
     netlist = tmp_path / "cells.spice"
