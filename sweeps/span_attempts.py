@@ -57,8 +57,8 @@ def lock_edge(folder, name, values, vdd, k_hz):
     c = [values[f"c{i}"] for i in range(4)]
     f_inner = 1 / (2 * np.pi * np.sqrt(values["L"] * c[0]))
     stairs = Staircase(STEP_NS)
-    stairs.add("vtune1", [vdp.tuning_for(c, values["vc"], values["L"], f_inner + s * k_hz) for s in SHARES])
-    stairs.add("vtune4", [vdp.tuning_for(c, values["vc"], values["L"], f_inner - s * k_hz) for s in SHARES])
+    stairs.add("vtune1", [vdp.tuning_for(c, values["vc"], values["L"], f_inner + s * k_hz, span=0.2) for s in SHARES])
+    stairs.add("vtune4", [vdp.tuning_for(c, values["vc"], values["L"], f_inner - s * k_hz, span=0.2) for s in SHARES])
     stairs.add("vtune_in", [values["vc"]] * len(SHARES))
     run = folder / name
     run.mkdir(parents=True, exist_ok=True)
