@@ -116,7 +116,7 @@ The constants below were measured by the phase testbench on the extracted core i
 | fast | 32.98 MHz | 2.400 GHz | 1.376 V | 0.374 GHz/V | +0.44 mV |
 | fast | | 2.4835 GHz | 1.140 V | 0.299 GHz/V | +4.12 mV |
 
-The sine law holds only for small phases. Near 45 degrees the voltage across each coupler approaches its overdrive and the coupling current saturates, so the phase runs ahead of the law, and the chain loses lock near 55 degrees (the span row). At tt, an end detuning of 20.63 MHz (0.69 k) gives 46.7 degrees at 2.400 GHz but 40.8 degrees at 2.4835 GHz, so the effective coupling rate also grows by about 11% across the band. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
+The sine law holds only for small phases. The couplers also load each tank by (1 - cos phase) / R, and the inner VCOs carry two of them, so as the phase grows their amplitude falls against the ends, the phase runs ahead of the law, and the middle link loses lock first, near 55 degrees (the span row). At tt, an end detuning of 20.63 MHz (0.69 k) gives 46.7 degrees at 2.400 GHz but 40.8 degrees at 2.4835 GHz, so the effective coupling rate also grows by about 11% across the band. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
 
 As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.60 MHz gave 6.85 degrees, so k = 3.60 / sin(6.85 deg) = 30.2 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 35.2 and 30.0 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 20.70 MHz. That put vtune1 at 1.182 V, vtune_in at 1.247 V and vtune4 at 1.307 V, and the array locked at 2.4392 GHz with phases of 42.7, 45.1 and 46.0 degrees. This testbench applies no inner trim, so its phases spread by 3.4 degrees rather than the 1.8 of the phase row.
 
@@ -175,7 +175,7 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | item | state |
 |---|---|
-| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). The couplers saturate near 55 degrees and the chain loses lock there. |
+| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, at about four times the tail current and with its three phases 21 degrees apart. |
 | start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
 | bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
 | power-up sinks of the bias block | The sinks on vbg1 and vbg2 are feedback loops whose stability has not been shown yet. |

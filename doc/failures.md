@@ -26,7 +26,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **A trim at zero phase left the ends pulling apart at 45 degrees.** The inner input was trimmed once, at zero phase and at 2.400 GHz, and used for both LOs. On the extracted core the error (phi12 - phi34) / 2 then grew with the phase to 1.6 degrees at tt and 2.2 degrees at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses. That is an inner offset the zero-phase trim cannot see: the end and inner VCOs carry different coupler loading once the couplers pass current. It made most of the spread (5.44 degrees at slow, 3.18 at tt; phase bench on the extracted core, make signoff of commit f08543e). The bench now trims each LO at 0.69 of the coupling rate, 40 to 47 degrees, from the mean of the two senses, and the spread fell to 2.19 at slow and 1.84 at tt (make signoff of commit 0ecc226).
 
-**Lock is lost near 55 degrees, not 90.** At large phase the voltage across a coupler approaches its overdrive and the coupling current saturates, so the effective coupling rate falls as the phase grows. This limits the coarse span and is recorded in the phase bench output.
+**Lock is lost near 55 degrees, not 90.** We first read this as the couplers saturating, because the voltage across a coupler approaches its overdrive at large phase. The model says otherwise (make span-attempts, results/span_attempts.csv): with a coupler that stays linear at the same DC resistance the model's chain locks only 1.7 degrees further, while a pair with twice the small-signal conductance at the same amplitude locks 13 degrees further. The couplers load each tank by (1 - cos phase) / R, the inner VCOs carry two of them, and as their amplitude falls against the ends the middle phase runs ahead (sin phi23 is about the end-to-inner amplitude ratio times sin phi12) until the middle link loses lock first. A stiffer amplitude costs pair current that the power row does not leave, so the stretch span stays open.
 
 ## Bias
 
