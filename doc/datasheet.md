@@ -175,7 +175,7 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | item | state |
 |---|---|
-| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, at about four times the tail current and with its three phases 21 degrees apart. |
+| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, with its three phases 21 degrees apart, and that needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
 | start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
 | bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
 | power-up sinks of the bias block | The sinks on vbg1 and vbg2 are feedback loops whose stability has not been shown yet. |
