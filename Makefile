@@ -4,7 +4,7 @@ PYTHON ?= python3
 JOBS ?= 2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build layout model plot test unit signoff demo crossings vco-mismatch clean
+.PHONY: all setup build layout model plot test unit signoff demo crossings vco-mismatch sweep sweep-lock sweep-phase sweep-run clean
 
 all: test
 
@@ -73,6 +73,28 @@ vco-mismatch: build
 	status=0; $(MISMATCH_RUN) || status=$$?; \
 	$(PYTHON) sweeps/record_mismatch.py build/vco_mismatch results/vco_mismatch.csv "make vco-mismatch ($(MISMATCH_RUN))" || exit 1; \
 	exit $$status
+
+# Lock range and phase against end detuning, on the model at every corner and in both
+# ranges, with steps of the extracted core beside it, outside CI. One bench run makes both
+# tables: sweep-lock and sweep-phase each make that run, and sweep makes it once for both.
+# The tables are written even when the run fails, and the run's status is kept.
+SWEEP_RUN = signoff sim sweeps/sweep.toml sweep --corner tt,slow,fast -j 3 --out build/sweep
+SWEEP_RECORD = $(PYTHON) sweeps/record_sweep.py build/sweep
+
+sweep-run: build
+	status=0; $(SWEEP_RUN) || status=$$?; mkdir -p build/sweep; echo $$status > build/sweep/status
+
+sweep-lock sweep-phase: sweep-run
+	status=$$(cat build/sweep/status); \
+	$(SWEEP_RECORD) $(@:sweep-%=%) results/$(subst -,_,$@).csv "make $@ ($(SWEEP_RUN))" $$status || exit 1; \
+	exit $$status
+
+sweep: sweep-run
+	status=$$(cat build/sweep/status); recorded=0; \
+	for kind in phase lock; do \
+		$(SWEEP_RECORD) $$kind results/sweep_$$kind.csv "make sweep ($(SWEEP_RUN))" $$status || recorded=1; \
+	done; \
+	[ $$status -eq 0 ] || exit $$status; exit $$recorded
 
 clean:
 	rm -rf build

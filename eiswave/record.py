@@ -6,11 +6,12 @@ import csv
 import os
 import re
 import statistics
+import subprocess
 from pathlib import Path
 
 from eiswave import MeasureError
 
-__all__ = ["read_figures", "sample_figures", "write_table"]
+__all__ = ["read_figures", "sample_figures", "write_table", "git_commit"]
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 _SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -94,3 +95,14 @@ def write_table(path: str | os.PathLike, rows, names: list[str], notes: list[str
         for number, figures in rows:
             writer.writerow([number] + [f"{figures[name]:.10g}" for name in names])
     return sigmas
+
+
+def git_commit() -> str:
+    """HEAD of the checkout, marked when tracked files differ from it."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "not a git checkout"
+    return head + (" with uncommitted changes" if dirty else "")

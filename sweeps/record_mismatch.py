@@ -2,7 +2,6 @@
 """Writes results/vco_mismatch.csv from a sampled run of the vco_mismatch bench."""
 
 import pathlib
-import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
@@ -10,16 +9,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from eiswave import MeasureError, bench, record  # noqa: E402
 
 NAMES = ["freq_a_mhz", "offset_mhz", "am_fm_mhz_v"]
-
-
-def commit():
-    try:
-        head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "not a git checkout"
-    return head + (" with uncommitted changes" if dirty else "")
 
 
 def main():
@@ -30,7 +19,7 @@ def main():
     notes = [
         "vco_mismatch bench, schematic, typical corner, two VCOs on one bias block at the steering centre",
         f"made by: {command}",
-        f"commit: {commit()}",
+        f"commit: {record.git_commit()}",
         f"{len(rows)} mismatch samples",
     ]
     sigmas = record.write_table(table, rows, NAMES, notes)

@@ -97,6 +97,8 @@ The sign-off command `signoff` must be installed (it is on the project's machine
 | `make plot` | doc/ewa_core.png from the drawn core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (results/crossings.csv, doc/crossings.md) |
 | `make vco-mismatch` | 30 mismatch samples of two VCOs on one bias block, outside CI (results/vco_mismatch.csv) |
+| `make sweep` | lock range and phase against end detuning on the model at every corner and in both ranges, with steps of the extracted core beside it, outside CI (results/sweep_phase.csv, results/sweep_lock.csv) |
+| `make sweep-phase`, `make sweep-lock` | the same run, recording one of the two tables |
 
 `make demo` and `make test` install numpy and pytest with pip where they are missing.
 
@@ -125,7 +127,7 @@ Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tun
 | eiswave/ | the measurement package: zero-crossing phase, period-averaged frequency, lock and slip detection, tank and Leeson arithmetic, tuning curves, steering |
 | signoff/ | the sign-off configurations, the specification's limits and the pending list |
 | crossings/ | the configuration and runner of the crossings |
-| sweeps/ | the single-VCO mismatch configuration and its recorder |
+| sweeps/ | the single-VCO mismatch and the lock-range sweep configurations and their recorders |
 | results/ | recorded runs outside CI, each with its command and commit |
 | tests/ | pytest tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
 | doc/ | design review table, design failure notes, crossings record and plots |
