@@ -46,6 +46,19 @@ Figures from the schematic and from the drawn core's extraction stand side by si
 
 The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.209 MHz and at most 17.1 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (e4bac75).
 
+The sweep run (`make sweep`, outside CI) steers the Van der Pol model (model/ewa_array.va) from zero end detuning to past its lock edge in both senses, at every corner and in both ranges, with its parameters taken from that corner's and range's own block simulations of the extracted core. Beside it, one staircase of the extracted core a corner and range runs on the same tuning voltages and stops after its first unlocked step. Both are steered at the phase bench's 2.400 GHz LO with its inner trim, and every step after the first ramps the tuning over 50 ns and holds it for 100 ns. The model's edge is the last locked step of a staircase whose steps are 0.005 of the coupling rate near the edge, and it is the same in both senses. The coupling rate is the extracted core's end detuning over sin(phase) at small detuning: the phase bench's own figure in coarse mode and the core staircase's first step in fine mode. results/sweep_phase.csv holds the phase curves (36 model points a sense and the core's steps) and results/sweep_lock.csv the edges, each with its command and commit (c05c15b).
+
+| corner | range | coupling rate, extracted core | lock edge, model | edge over coupling rate | extracted core, last locked / first unlocked step | largest phase difference, extracted core against model |
+|---|---|---|---|---|---|---|
+| tt | coarse | 29.90 MHz | ±22.87 MHz | 0.765 | 22.18 / 23.56 MHz | 4.45 deg |
+| tt | fine | 76.19 MHz | ±47.24 MHz | 0.620 | 48.65 / 51.96 MHz | 3.32 deg |
+| slow | coarse | 28.17 MHz | ±21.84 MHz | 0.775 | 21.18 / 22.49 MHz | 6.11 deg |
+| slow | fine | 71.67 MHz | ±45.50 MHz | 0.635 | 46.87 / 50.05 MHz | 4.94 deg |
+| fast | coarse | 32.98 MHz | ±24.24 MHz | 0.735 | 23.51 / 24.97 MHz | 4.12 deg |
+| fast | fine | 83.63 MHz | ±49.79 MHz | 0.595 | 51.29 / 54.77 MHz | 4.28 deg |
+
+In coarse mode the core loses lock between 0.97 and 1.03 times the model's edge at every corner. In fine mode it holds a little further, to between 1.03 and 1.10 times. The phase difference grows towards the edge. Up to 0.9 of the model's edge it is at most 4.39 deg (slow, coarse), and the largest, 6.11 deg, is at 0.97 of it, where the model's middle phase runs ahead of the outer two (61.3 deg against 54.9 and 56.1 deg) and the core's stays close to them (55.2 deg against 52.8 and 52.5 deg). We ramp the steps because 1 ns steps threw the model out of lock about 5% below this edge (tt, coarse).
+
 doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit 614e81d, the same figures as the sign-off run).
 
 ![bias start-up](doc/bias_startup.png)
@@ -114,6 +127,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | phase_noise | slow, 85 C | 2.3 | 1 |
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
+| sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI |
 
 Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
