@@ -120,7 +120,7 @@ The sine law holds only for small phases. The couplers also load each tank by (1
 
 As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.60 MHz gave 6.85 degrees, so k = 3.60 / sin(6.85 deg) = 30.2 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 35.2 and 30.0 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 20.70 MHz. That put vtune1 at 1.182 V, vtune_in at 1.247 V and vtune4 at 1.307 V, and the array locked at 2.4392 GHz with phases of 42.7, 45.1 and 46.0 degrees. This testbench applies no inner trim, so its phases spread by 3.4 degrees rather than the 1.8 of the phase row.
 
-The range pin switches the wider fine coupler segment in. At tt the coarse range gives 1.77 degrees per MHz of end detuning near zero phase and the fine range 0.70, so fine steering needs about 2.5 times the end detuning for the same small phase. The fine range's span and spread are not rows of the specification and have not been measured.
+The range pin switches the wider fine coupler segment in. At tt the coarse range gives 1.77 degrees per MHz of end detuning near zero phase and the fine range 0.70, so fine steering needs about 2.5 times the end detuning for the same small phase. The fine range's span and spread are not rows of the specification; its lock edge is in the table of the next section.
 
 ## Start-up and lock
 
@@ -148,7 +148,20 @@ Noise on the tuning inputs adds in the same way. At the peak in-band Kvco of 0.4
 
 ![phase against end detuning](phase_curves.png)
 
-Adjacent phase against end detuning in both ranges at the three corners. The curves are the Van der Pol model and the markers the extracted core at a few anchor points. It has not been measured yet, and the figure will be drawn from results/sweep_phase.csv once that table has been recorded.
+Mean adjacent phase against end detuning at 2.400 GHz in both ranges at the three corners. The lines are the Van der Pol model, fitted at each corner and range from block runs of the extracted core, and the markers are steps of the extracted core with the range of its three phases (results/sweep_phase.csv, run W). Each step after the first ramps the tuning over 50 ns and holds it for 100 ns.
+
+The model's lock edge and the core's agree within about 10% at every corner and in both ranges (results/sweep_lock.csv, run W). The core was run in the positive sense only, so its edge is bracketed by its last locked and first unlocked step.
+
+| corner | range | coupling rate | model edge | core, last locked / first unlocked | largest phase difference, core against model |
+|---|---|---|---|---|---|
+| tt | coarse | 29.90 MHz | 22.87 MHz | 22.18 / 23.56 MHz | 4.45 deg |
+| tt | fine | 76.19 MHz | 47.24 MHz | 48.65 / 51.96 MHz | 3.32 deg |
+| slow | coarse | 28.17 MHz | 21.84 MHz | 21.18 / 22.49 MHz | 6.11 deg |
+| slow | fine | 71.67 MHz | 45.50 MHz | 46.87 / 50.05 MHz | 4.94 deg |
+| fast | coarse | 32.98 MHz | 24.24 MHz | 23.51 / 24.97 MHz | 4.12 deg |
+| fast | fine | 83.63 MHz | 49.79 MHz | 51.29 / 54.77 MHz | 4.28 deg |
+
+Up to 0.9 of the model's edge the core and the model agree within 4.4 degrees. The largest differences come just inside the edge, where the model's middle phase runs ahead of the outer two. The fine range locks to about 0.6 of its coupling rate and the coarse range to about 0.75, so the fine range spans about 2.1 times the end detuning for a similar largest phase.
 
 ## Behavioural model
 
@@ -178,8 +191,6 @@ These items stand in the project's pending list, each with the best figure so fa
 | phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, with its three phases 21 degrees apart, and that needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
 | start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
 | bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
-| power-up sinks of the bias block | The sinks on vbg1 and vbg2 are feedback loops whose stability has not been shown yet. |
-| lock range and dense phase curves | Not recorded yet, and so the phase-curve figure above is missing. |
 
 ## Runs
 
@@ -192,5 +203,7 @@ These items stand in the project's pending list, each with the best figure so fa
 | L | `make sweep-lock-transient` | 6d93c51 | lock transient at tt, extracted core |
 | N | `make sweep-phase-noise` | 6d93c51 | phase-noise terms, slow corner at 85 C, schematic VCO |
 | C | `make crossings` | 7c1210f | each block's shortest testbench at five crossings of the specification's ranges |
+| W | `make sweep` | c05c15b | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
+| A | `make span-attempts` on the model card of the model testbench's run in a clean CI run of commit 684fba9 | b508a0f | model runs towards the stretch span |
 
 Run S is the latest whole sign-off run. Later commits change no cell, layout script or limit, only how the testbenches order and print their runs, and a later CI run of commit f97d609 on a clean clone gave the same figures but for tuning_low at slow (2.2757 against 2.2758 GHz). Runs T, L and N repeat the figures of run S that they share, but for tuning_low at slow, which run T also gives as 2.2757 GHz. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
