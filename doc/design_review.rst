@@ -65,7 +65,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 11
      - With a 1 Mohm gate feed the varactor gates settle in microseconds, so the array locks at the wrong frequency and the phase bench's steps act only partly.
      - high
-     - 1.2 kohm feed, about 6 ns. A self-releasing power-up sink on vbg1 brings the gate biases back within 2 mV about 50 ns after a 10 ns ramp (one-off schematic decks of ewa_bias with four VCO loads). Lock time also requires the frequency to be within 1 MHz of its final value.
+     - 1.2 kohm feed, about 6 ns. A self-releasing power-up sink on vbg1 brings the gate biases back within 2 mV about 50 ns after a 10 ns ramp (one-off schematic decks of ewa_bias with four VCO loads). Lock time also requires the frequency to be within 1 MHz of its final value. With the Miller capacitors of row 30 the taps come within 2 mV when hold falls, at 47 / 60 / 42 ns at tt / slow / fast.
      - array bench, tests of eiswave.measure (common drift)
    * - 12
      - With nominal VCOs on one tuning voltage, the array bench passes even with the couplers off.
