@@ -4,13 +4,12 @@
 import concurrent.futures
 import json
 import multiprocessing
-import subprocess
 import sys
 
 import numpy as np
 
 import phase
-from toprun import ROOT, SPICEINIT, Environment, MeasureError, Staircase, report, simulate, top_deck
+from toprun import ROOT, Environment, MeasureError, Staircase, report, run_deck, simulate, top_deck
 
 from eiswave import bench, measure, vdp, wave  # toprun puts the project on the path
 
@@ -55,7 +54,12 @@ XCORE t1p t1n t2p t2n t3p t3n t4p t4n vt vt vt vbg1 vbg2
 {tank_sources}
 
 .option klu
-.control
+{control_section(control)}"""
+
+
+def control_section(control):
+    """The deck's analysis lines, with one ngspice thread and named wrdata columns."""
+    return f""".control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
@@ -63,19 +67,6 @@ set wr_vecnames
 .endc
 .end
 """
-
-
-def run_deck(env, name, deck):
-    folder = env.folder / name
-    folder.mkdir(exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / "run.log").read_text(errors="replace")
-    if done.returncode != 0 or "\nError" in text or text.startswith("Error"):
-        raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode}); see run.log")
-    return folder
 
 
 def ramp_pieces(t, v, i, spans):
@@ -145,14 +136,7 @@ def tank_deck(env, title, v_tune, range_level, control):
 XLT lp ln lct ewa_inductor
 VLT lct 0 {env.vdd}
 ILT ln lp dc 0 ac 1
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-{control}
-.endc
-.end
-"""
+{control_section(control)}"""
 
 
 def tank_admittance(env, v_tune, range_level=0.0):

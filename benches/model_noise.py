@@ -6,7 +6,7 @@ import re
 import numpy as np
 
 import model
-from toprun import Environment, MeasureError, Staircase, report
+from toprun import Environment, MeasureError, Staircase, report, run_deck
 
 from eiswave import bench, phasenoise, wave  # toprun puts the project on the path
 
@@ -39,7 +39,7 @@ print inoise_spectrum onoise_spectrum"""
     if ".option klu\n" not in deck:
         raise MeasureError("the tank deck no longer names its solver")
     deck = deck.replace(".option klu\n", ".option sparse\n")
-    folder = model.run_deck(env, "noise", deck)
+    folder = run_deck(env, "noise", deck)
     log = (folder / "run.log").read_text(errors="replace")
     found = re.search(r"^inoise_spectrum\s*=\s*(\S+)", log, re.M)
     if not found:
@@ -70,7 +70,7 @@ def noisy_deck(card, vdd, sigma):
 
 
 def spectra(env, name, deck):
-    folder = model.run_deck(env, name, deck)
+    folder = run_deck(env, name, deck)
     t, columns = wave.read_raw(folder / "waves.raw")
     outputs = [columns[f"out{k}"] for k in range(1, 5)]
     t0, t1 = SETTLE_NS * 1e-9, (SETTLE_NS + RECORD_NS) * 1e-9

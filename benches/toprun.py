@@ -172,8 +172,8 @@ XDUT vdd 0 iref vtune1 vtune_in vtune4 range out1p out1n out2p out2n out3p out3n
 """
 
 
-def simulate(env, name, deck):
-    """Runs one deck in its own folder and returns (t, [out1..out4])."""
+def run_deck(env, name, deck):
+    """Runs one deck in its own folder under the bench's and returns the folder."""
     folder = env.folder / name
     folder.mkdir(exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -183,6 +183,12 @@ def simulate(env, name, deck):
     text = (folder / "run.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?im)^\s*error", text):
         raise MeasureError(f"ngspice failed in {folder} (exit {done.returncode}); see run.log")
+    return folder
+
+
+def simulate(env, name, deck):
+    """Runs one deck in its own folder and returns (t, [out1..out4])."""
+    folder = run_deck(env, name, deck)
     t, columns = wave.read_wrdata(folder / "waves.txt")
     return t, [columns[f"out{k}"] for k in range(1, 5)]
 
