@@ -189,8 +189,8 @@ These items stand in the project's pending list, each with the best figure so fa
 | item | state |
 |---|---|
 | phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, with its three phases 21 degrees apart, and that needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
-| start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. |
-| bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). |
+| start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. Of three attempts (doc/crossings.md), tail references of 120 uA in place of 100 uA meet it at every crossing (2.059 at worst) and keep every short testbench at the three corners, but raise the swing by a fifth and move every steering figure, so they are not adopted before a whole sign-off with them. A wider or lvt pair also meets it on the schematic VCO, but needs the core redrawn. |
+| bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
 
 ## Runs
 
