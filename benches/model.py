@@ -263,8 +263,10 @@ def main():
         raise MeasureError(f"{OSDI}: no such file; make model builds it")
     print(f"# model bench at {env.corner}, cells from {env.netlist}")
 
-    # the phase bench's calibration of this corner, from its folder of this run when it is there
-    calibration = phase.calibrate(env, env.header, store=env.folder.parent.parent / "phase")
+    # the phase bench's calibration and first-LO staircases of this corner, from its folder of
+    # this run when they are there
+    store = env.folder.parent.parent / "phase"
+    calibration = phase.calibrate(env, env.header, store=store)
     curve = calibration["curves"][LO_INDEX]
     shift = calibration["shifts"][LO_INDEX]
     trim = calibration["trims"][LO_INDEX]
@@ -280,7 +282,7 @@ def main():
     # transistor staircases side by side, the model's after them
     sys.stdout.flush()
     with concurrent.futures.ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
-        jobs = {sense: pool.submit(phase.steer, env, LO_INDEX, sense, curve, shift, trim, k_hz) for sense in (+1, -1)}
+        jobs = {sense: pool.submit(phase.shared_steer, env, store, LO_INDEX, sense, curve, shift, trim, k_hz) for sense in (+1, -1)}
         core = {sense: job.result() for sense, job in jobs.items()}
 
     errors = []

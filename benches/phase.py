@@ -2,6 +2,7 @@
 """Phase bench: coarse-mode steering span and spread of the whole array."""
 
 import concurrent.futures
+import dataclasses
 import fcntl
 import hashlib
 import json
@@ -270,6 +271,40 @@ def steer(env, lo_index, sense, curve, shift, inner, k_hz):
     return steps, amplitudes, lines
 
 
+def shared_steer(env, store, lo_index, sense, curve, shift, inner, k_hz):
+    """steer() of a nominal run, kept in store for the other benches of this sign-off run.
+
+    The model bench steers the core on exactly the phase bench's first LO, so at the same
+    corner the two read one staircase, made by whichever comes first. A mismatch sample has
+    its own devices and always runs its own.
+    """
+    if env.mismatch():
+        return steer(env, lo_index, sense, curve, shift, inner, k_hz)
+    store.mkdir(parents=True, exist_ok=True)
+    name = f"steer_{calibration_key(env.header, env.netlist)}_{lo_index}{'p' if sense > 0 else 'n'}"
+    path = store / f"{name}.json"
+    with open(store / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if path.exists():
+            data = json.loads(path.read_text())
+            steps = [
+                measure.LockReport(**dict(step, freqs_hz=tuple(step["freqs_hz"]), phases_deg=tuple(step["phases_deg"])))
+                for step in data["steps"]
+            ]
+            return steps, data["amplitudes"], data["lines"] + [f"# staircase read from {data['made_in']} ({path.name})"]
+        steps, amplitudes, lines = steer(env, lo_index, sense, curve, shift, inner, k_hz)
+        data = {
+            "made_in": f"{env.folder.parent.name}/{env.folder.name}",
+            "steps": [dataclasses.asdict(step) for step in steps],
+            "amplitudes": [[float(a) for a in row] for row in amplitudes],
+            "lines": lines,
+        }
+        partial = path.with_suffix(".part")
+        partial.write_text(json.dumps(data))
+        partial.rename(path)
+        return steps, amplitudes, lines
+
+
 def amplitude_ratio(steps, amplitudes):
     """End to inner amplitude at the locked step nearest 45 degrees."""
     best = None
@@ -302,7 +337,7 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):
             for sense in (+1, -1):
-                jobs[index, sense] = pool.submit(steer, env, index, sense, curve, shift, trims[index], k_hz)
+                jobs[index, sense] = pool.submit(shared_steer, env, env.folder.parent, index, sense, curve, shift, trims[index], k_hz)
         runs = {key: job.result() for key, job in jobs.items()}
 
     spans, spreads, ratios = [], [], []
