@@ -102,7 +102,7 @@ The model bench takes every parameter from runs of the extracted core at the sam
 | C(vt) | the phase bench's tuning search of the whole array (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.357 V |
 | beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.09 mA/V^2, 1.542 V, 40.6 mV |
 
-The model bench steers the extracted core and the model with exactly the same tuning voltages, on the phase bench's staircase of end detuning at 2.400 GHz (both senses, the phase bench's calibration and inner trim at tt, which a whole sign-off run shares with the phase bench), and prints the largest difference of any adjacent phase over the steps on which the core is locked. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure (design review, row 29).
+The model bench steers the extracted core and the model with exactly the same tuning voltages, on the phase bench's staircase of end detuning at 2.400 GHz (both senses, the phase bench's calibration and inner trim at tt; in a whole sign-off run the core's two staircases are the phase bench's own, which ran on exactly these voltages), and prints the largest difference of any adjacent phase over the steps on which the core is locked. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure (design review, row 29).
 
 The model noise bench runs the model alone at 1.25 V of tuning (2.44 GHz at tt) with a noise current across every tank, sized from .noise of the extracted core at its operating point: 15.9 pA/rtHz at a tank port. ngspice's trnoise sources cannot be seeded, so the sources are trrandom Gaussian steps with a fixed seed, each held for 20 ps, whose sigma gives the same density at the carrier. The phases come from zero crossings and their spectra from Welch's method. One VCO is the same model with the couplers taken out. In its run the single model VCO reads -116.6 dBc/Hz at 1 MHz and each output of the locked array -122.8 dBc/Hz, 6.2 dB lower, close to the 6.0 dB of four equal oscillators.
 
@@ -169,7 +169,7 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 | phase_noise | slow, 85 C | 2.3 | 1 |
 | startup | slow | 0.7 | 1 |
 | replica | tt | 0.06 | 3 |
-| model | tt | about 5 in a whole run, which shares the phase bench's calibration: the block runs, then two staircases of the core side by side and the model's runs | 1 |
+| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (c) alone | 1 |
 | model_noise | tt | 1.1 | 1 |
 | sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI |
 
