@@ -68,7 +68,9 @@ doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns
 
 (d) The power-up sinks on vbg1 and vbg2 got a 0.1 pF Miller capacitor each in commit 837022d, because they had no phase margin before (doc/design_review.rst, row 30). These figures are from `signoff sim signoff/eiswave.toml array bias_sink` of that commit, with and without `--schematic`. The same runs of commit 53b1a0f, without the capacitors, locked in 100 / 105 / 95 ns on the extracted core and 90 / 65 ns on the schematic, and gave the other array figures to the digits shown.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met except model_agreement, whose model is not built yet; it stands in signoff/pending with the other parts not built, the two stretch rows (phase_span_wide at 55.16 degrees against 60, and model_array_noise, not measured), and two misses at crossings of the specification's ranges (doc/crossings.md).
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met at every corner, model_agreement included. signoff/pending holds three rows, each with three recorded attempts: the start-up margin at the hot crossings of the specification's ranges, which 120 uA tail references meet but which are not adopted yet because they move every steering figure (doc/crossings.md); the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row; and the stretch span (results/span_attempts.csv).
+
+Last CI run. `.ci/run` on a clean clone of commit d7bfbf6 with an empty HOME took 38.8 minutes of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF FAIL for eiswave: every row had its figure and was met (model_agreement 4.807 degrees, model_array_noise 6.227 dB, span 55.12 / 53.47 / 53.07 degrees, spread 1.84 / 2.19 / 1.91 degrees, lock 90 / 95 / 90 ns, power 43.38 mW, sink margins 71.6 / 75.6 / 69.3 and 54.4 / 59.3 / 50.5 degrees, both circuit faults caught), but five of the ten mismatch samples of the phase bench ran past its 25-minute time-out. The same staircases ran about 2.8 times longer than in `make signoff` of commit 0ecc226 (the first staircase of sample 1 took 5.7 minutes against 2.0) with the same number of processes, and a 60 ns transient of the whole array took 23 CPU seconds with and without the sink capacitors, so the machine was slower and the capacitors are not the cause. Commit 8c54be5 raises the phase bench's time-out to 45 minutes; it has not had a clean-clone run yet, and the 30-minute aim of the CI is not met on that machine.
 
 Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed), and again `.ci/run` on a clean clone of commit f97d609, which gave the same figures but for tuning_low at slow, 2.2757 against 2.2758 GHz. Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
 
