@@ -66,7 +66,8 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 | phase spread (phase_spread) | coarse, span up to 45 deg, inner input fixed per corner and LO, no per-element trim | 1.84 deg | 1.84 deg | 2.19 deg | at most 5 deg | extracted | S |
 | phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim | 3.82 deg | | 5.99 deg | at most 8 deg | extracted | S |
 | fine over coarse slope (fine_slope_ratio) | tt, degrees per MHz of end detuning near zero phase | | 0.394 | | at most 0.5 | extracted | S |
-| lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 95 ns | 100 ns | 105 ns | at most 150 ns | extracted | S |
+| lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 90 ns | 90 ns | 95 ns | at most 150 ns | extracted | K |
+| power-up sink loops, worst phase margin (bias_sink_margin_vbg1, _vbg2, the project's own rows) | hold high, 30 uA to 3 mA of sink current | 50.5 deg | 54.4 deg (vbg2) | 75.6 deg | at least 45 deg | schematic bias block on the extracted core | K |
 | output swing (output_swing) | smallest of the four, peak differential, locked as for the lock time | 0.455 V | 0.466 V | 0.466 V | at least 0.4 V | extracted | S |
 | free-running frequency, tuning at the supply (tuning_low) | all tuning inputs at vdd, couplers off, highest of the four VCOs | 2.238 GHz | 2.238 GHz | 2.276 GHz | at most 2.30 GHz | extracted | S |
 | free-running frequency, tuning at 0 V (tuning_high) | all tuning inputs at 0 V, couplers off, lowest of the four VCOs | 2.657 GHz | 2.698 GHz | 2.732 GHz | at least 2.60 GHz | extracted | S |
@@ -198,6 +199,7 @@ These items stand in the project's pending list, each with the best figure so fa
 |---|---|---|---|
 | S | `make signoff` (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 0ecc226 | every row of the specification but the model's, and the drawn core's DRC, LVS and size |
 | M | `signoff sim signoff/eiswave.toml model --corner tt` | 27ce430 | the model against the extracted core |
+| K | `.ci/run` on a clean clone | d7bfbf6 | every row again after the sink capacitors; the same figures as run S but for lock time and a model error of 4.807 deg; five mismatch samples of the phase testbench timed out, so the run is no sign-off |
 | MN | `signoff sim signoff/eiswave.toml model_noise --corner tt` | bb6b7fa | the model's array noise |
 | T | `make sweep-tuning` | 6d93c51 | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | 6d93c51 | lock transient at tt, extracted core |
