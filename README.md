@@ -60,7 +60,7 @@ The sweep run (`make sweep`, outside CI) steers the Van der Pol model (model/ewa
 
 In coarse mode the core loses lock between 0.97 and 1.03 times the model's edge at every corner. In fine mode it holds a little further, to between 1.03 and 1.10 times. The phase difference grows towards the edge. Up to 0.9 of the model's edge it is at most 4.39 deg (slow, coarse), and the largest, 6.11 deg, is at 0.97 of it, where the model's middle phase runs ahead of the outer two (61.3 deg against 54.9 and 56.1 deg) and the core's stays close to them (55.2 deg against 52.8 and 52.5 deg). We ramp the steps because 1 ns steps threw the model out of lock about 5% below this edge (tt, coarse).
 
-doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit 614e81d, the same figures as the sign-off run).
+doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit 614e81d). It predates the Miller capacitors on the power-up sinks, with which the taps now settle when hold falls, at 47 / 60 / 42 ns (design review, row 30); it has not been redrawn.
 
 ![bias start-up](doc/bias_startup.png)
 
