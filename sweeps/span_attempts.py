@@ -99,6 +99,7 @@ def main():
         f"# model card from {card_path} ({corner}, coupling rate {k_hz / 1e6:.2f} MHz)",
         f"# made by: {command}",
         f"# commit: {commit}",
+        "# written by sweeps/span_attempts.py",
         "attempt,edge_share,phase12_deg,phase23_deg,phase34_deg,mean_deg,spread_deg",
     ]
     for name, share, phases in rows:

@@ -130,7 +130,7 @@ The inductor fault moves the model's parameters: on the patched netlist the mode
 | iref | input | 50 uA reference current into a diode-connected nfet |
 | vtune1, vtune4 | input | tuning of VCO 1 and VCO 4, 0 V to vdd |
 | vtune_in | input | tuning of VCO 2 and VCO 3, fixed per corner and LO while steering |
-| range | input | low for coarse steering, high for fine |
+| range | input | low for coarse steering, high for fine | 2.7 |
 | out1p, out1n ... out4p, out4n | output | buffered outputs, each side loaded by 150 fF |
 
 A phase is positive when output k leads output k + 1. Positive end detuning (vtune1 lower, vtune4 higher) raises VCO 1, lowers VCO 4 and gives positive phases.
@@ -160,22 +160,22 @@ The sign-off command `signoff` must be installed (it is on the project's machine
 
 CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core while other runs loaded the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 2 CPU minutes, which the figures marked (c) include; a whole sign-off run makes that check once.
 
-| bench | corner | CPU minutes | runs in a sign-off |
-|---|---|---|---|
-| phase | tt with two mismatch samples | 31.7 (c) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples |
-| array | tt | 5.8 (c) | 3 |
-| range | tt | 3.5 (c) | 1 |
-| tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml |
-| bias_startup | tt | 2.4 (c); about 10 s of it in a whole run | 3 |
-| bias_sink | tt | 4.7 (c); about 50 s of it in a whole run | 3 |
-| phase_noise | slow, 85 C | 2.3 | 1 |
-| startup | slow | 0.7 | 1 |
-| replica | tt | 0.06 | 3 |
-| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (c) alone | 1 |
-| model_noise | tt | 1.1 | 1 |
-| sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI |
+| bench | corner | CPU minutes | runs in a sign-off | wall minutes a run in the last clean CI run (tt / slow / fast) |
+|---|---|---|---|---|
+| phase | tt with two mismatch samples | 31.7 (c) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples | 18.0 / 20.0 / 19.5 (nominal, four processes each); samples 6 to 10 9.8 to 13.5; samples 1 to 5 stopped at the 25-minute time-out |
+| array | tt | 5.8 (c) | 3 | 4.0 / 3.8 / 3.6 |
+| range | tt | 3.5 (c) | 1 | 2.7 |
+| tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml | 0.6 / 0.6 / 0.5 |
+| bias_startup | tt | 2.4 (c); about 10 s of it in a whole run | 3 | 0.1 / 0.1 / 0.2 |
+| bias_sink | tt | 4.7 (c); about 50 s of it in a whole run | 3 | 0.7 / 0.7 / 0.8 |
+| phase_noise | slow, 85 C | 2.3 | 1 | 3.2 |
+| startup | slow | 0.7 | 1 | 0.6 |
+| replica | tt | 0.06 | 3 | under 0.1 |
+| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (c) alone | 1 | 0.4 |
+| model_noise | tt | 1.1 | 1 | 1.1 |
+| sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI | not in CI |
 
-Figures from commit 7c1210f, but phase and tuning from commit e5be0a8, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
+The last column is the wall time of each run of `.ci/run` on a clean clone of commit d7bfbf6, from its run folders, with every run sharing the 8 cores; signoff does not report CPU time a run. The CPU figures are from commit 7c1210f, but phase and tuning from commit e5be0a8, bias_sink and the model benches from this change's own runs, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
 ## Layout of the repository
 

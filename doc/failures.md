@@ -108,6 +108,16 @@ The first figure was partly luck: the least-squares C(vt) put the model's inner 
 
 **Text records of the noise runs were too large.** The first model noise run wrote 282 MB of wrdata table for each of its two 6.2 us records, because every 10 ps trrandom step is a breakpoint and the run took 2 ps steps. The noise source now holds each value for 20 ps (sinc^2 at 2.44 GHz is 0.992, which sets its sigma), the record is 4.2 us and it is written in ngspice's binary form (42 MB); the bench takes about a minute.
 
+**The model bench made its own calibration.** The phase bench's calibration key hashed the cells file whole, and each bench's cells open with a comment naming the bench, so in the clean-clone run of commit 684fba9 the model bench spent about 5 CPU minutes calibrating again. The key now leaves out comment lines, and the model bench also reads the phase bench's two first-LO staircases, which run on exactly its voltages.
+
+**The power-up sinks oscillated.** Each sink's OTA drove only the sink's gate, so the loops crossed over at 340 to 540 MHz among the mirror poles, with phase margins of -9.6 to 19 degrees (bias_sink bench, commit 53b1a0f), and a load step grew into a sustained oscillation. bias_startup never showed it because its row does not look at vbg1 or vbg2. A 0.1 pF MIM from each tap to its sink gate gives 50 to 76 degrees (commit 837022d).
+
+**Fast steps read the lock edge short.** In the sweep bench the phase bench's 1 ns tuning steps threw the model out of lock about 5% below the edge that slow steps find, and the core once lost lock after a 1 ns step to 22.87 MHz where ramped steps held 22.18 MHz. A bisection that jumps onto each detuning did the same (21.68 against 22.87 MHz). The sweep ramps every step over 50 ns and finds the edge with a fine staircase. The phase bench still uses 1 ns steps, so its span may read somewhat short.
+
+**The locked tuning curve did not lock in 50 ns steps.** Above 1.3 V the four outputs still differed by 0.1 to 0.2 MHz after 50 ns, so make datasheet-data failed on its first run. Its steps are 100 ns, as in the phase bench.
+
+**Mismatch samples ran past the phase bench's time-out.** In the clean-clone run of commit d7bfbf6 five of the ten samples, which share the cores with the three nominal runs' side-by-side staircases, ran past 25 minutes; the same staircases took about 2.8 times as long as in the run of commit 0ecc226. The time-out is now 45 minutes (commit 8c54be5).
+
 ## Tried and taken back
 
 **A 5% larger inner tail made the spread worse.** The phase bench prints an end-to-inner amplitude ratio of about 1.07 near 45 degrees, so we tried 105 uA on ivco2 and ivco3 (a half unit each in ewa_bias). At slow the spread at 2.400 GHz went from 3.6 to 7.3 degrees: the middle phase was already the smallest of the three, and the stronger inner VCOs pulled it further down. The ratio stays at 1.0 and the half units were removed.
