@@ -206,6 +206,6 @@ These items stand in the project's pending list, each with the best figure so fa
 | N | `make sweep-phase-noise` | 6d93c51 | phase-noise terms, slow corner at 85 C, schematic VCO |
 | C | `make crossings` | 7c1210f | each block's shortest testbench at five crossings of the specification's ranges |
 | W | `make sweep` | c05c15b | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
-| A | `make span-attempts` on the model card of the model testbench's run in a clean CI run of commit 684fba9 | b508a0f | model runs towards the stretch span |
+| A | `make span-attempts` on the model card of the model testbench's run in a clean CI run of commit 684fba9 | d609366 | model runs towards the stretch span |
 
 Run S is the latest whole sign-off run. Later commits change no cell, layout script or limit, only how the testbenches order and print their runs, and a later CI run of commit f97d609 on a clean clone gave the same figures but for tuning_low at slow (2.2757 against 2.2758 GHz). Runs T, L and N repeat the figures of run S that they share, but for tuning_low at slow, which run T also gives as 2.2757 GHz. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
