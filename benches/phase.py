@@ -40,14 +40,14 @@ PROBE_STEP = 0.01
 
 # The end and inner VCOs pull apart as the phase grows, so a trim made at zero phase leaves
 # (phi12 - phi34) / 2 growing to 1 to 2 degrees at 45 degrees, the same in both senses
-# (extracted core, every corner). Each LO therefore gets its own trim at 0.69 of the
-# coupling rate (40 to 47 degrees), among the steps that the spread rows read. 3 mV of
+# (extracted core, every corner). Each LO therefore gets its own trim at 0.69 of its
+# coupling rate (near 45 degrees), among the steps that the spread rows read. 3 mV of
 # inner offset moves that error by 1 to 2 degrees there.
 STEERED_SHARE = 0.69
 STEERED_STEP = 0.003
 STEERED_NS = [150, 100, 150, 100]
 
-# End detuning of each steering step as a share of the probed coupling rate, that is
+# End detuning of each steering step as a share of the LO's probed coupling rate, that is
 # sin(phase) for ideal coupling. The couplers saturate at large phase, so the real phase
 # runs ahead of these and the steps are fine near 45 degrees. Past 0.78 a coarse grid goes
 # on towards the stretch figure, and a run stops at its first unlocked step or once it
@@ -62,7 +62,7 @@ SPREAD_SPAN_DEG = 45.0
 # the lock edge, so every step gets 100 ns before its last 20 ns are judged. The first
 # starts from the operating point and gets 20 ns more for the oscillators to grow.
 STEER_NS = [120] + [100] * (len(SHARES) - 1)
-TRIM_NS = [100] * 5
+TRIM_NS = [100] * 4
 
 
 def find_lo(env, header):
@@ -97,66 +97,78 @@ def find_lo(env, header):
 
 
 def trim(env, header, los):
-    """Inner trim, coupling rate and each LO curve's shift, from one staircase.
+    """Inner trim, each LO's coupling rate and curve shift, from two staircases side by side.
 
-    Steps: both LOs' common tuning at zero detuning (first and last), the inner input
-    10 mV either side at the first LO, and a 10 mV end-detuning probe.
+    First LO: common tuning at zero detuning, the inner input 10 mV either side, and a 10 mV
+    end-detuning probe. Second LO: zero detuning and the same probe. The coupling rate is
+    each LO's own, because the same end detuning gives some 6 degrees less phase at the
+    upper LO than at the lower one (extracted core, tt), which took that LO's staircases
+    two steps longer to reach 45 degrees.
     """
     v0, v1 = (float(np.polyval(curve, 0.0)) for curve in los)
-    stairs = Staircase(TRIM_NS)
-    stairs.add("vtune1", [v0, v0, v0, v0 - PROBE_STEP, v1])
-    stairs.add("vtune4", [v0, v0, v0, v0 + PROBE_STEP, v1])
-    stairs.add("vtune_in", [v0, v0 - TRIM_STEP, v0 + TRIM_STEP, v0, v1])
-    t, outputs = simulate(env, "trim", top_deck("phase bench: inner trim", header, env.netlist, stairs))
-    edges = stairs.edges()
-    steps = measure.staircase(t, outputs, edges)
-    for i, step in enumerate(steps):
-        if not step.locked:
-            raise MeasureError(f"trim run: step {i} is not locked")
-    freqs = step_frequencies(t, outputs, edges)
+    first = Staircase(TRIM_NS[:4])
+    first.add("vtune1", [v0, v0, v0, v0 - PROBE_STEP])
+    first.add("vtune4", [v0, v0, v0, v0 + PROBE_STEP])
+    first.add("vtune_in", [v0, v0 - TRIM_STEP, v0 + TRIM_STEP, v0])
+    second = Staircase(TRIM_NS[:2])
+    second.add("vtune1", [v1, v1 - PROBE_STEP])
+    second.add("vtune4", [v1, v1 + PROBE_STEP])
+    second.add("vtune_in", [v1, v1])
+    runs = [(f"trim{i}", stairs) for i, stairs in enumerate((first, second))]
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        waves = list(pool.map(lambda run: simulate(env, run[0], top_deck("phase bench: inner trim", header, env.netlist, run[1])), runs))
+
+    results = []
+    for (name, stairs), (t, outputs) in zip(runs, waves):
+        steps = measure.staircase(t, outputs, stairs.edges())
+        for i, step in enumerate(steps):
+            if not step.locked:
+                raise MeasureError(f"{name} run: step {i} is not locked")
+        results.append((steps, step_frequencies(t, outputs, stairs.edges())))
+    (steps0, freqs0), (steps1, freqs1) = results
 
     # (phi12 - phi34) / 2 is odd in the inner offset and zero when trimmed
     offsets = [0.0, -TRIM_STEP, TRIM_STEP]
-    error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in steps[:3]]
+    error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in steps0[:3]]
     slope, intercept = np.polyfit(offsets, error, 1)
     if slope == 0:
         raise MeasureError("the inner input does not move the end phases")
     inner = -intercept / slope
 
-    # coupling rate from the probe: sin(phase) = end detuning / k
-    probe = abs(float(np.mean(steps[3].phases_deg)))
-    kvco0 = 1 / los[0][-2]
-    k_hz = abs(kvco0) * PROBE_STEP / math.sin(math.radians(probe))
+    # coupling rate of each LO from its probe: sin(phase) = end detuning / k
+    k_los = []
+    for curve, probe_step in zip(los, (steps0[3], steps1[1])):
+        probe = abs(float(np.mean(probe_step.phases_deg)))
+        k_los.append(abs(1 / curve[-2]) * PROBE_STEP / math.sin(math.radians(probe)))
 
     # the search staircase misses each LO by a few MHz; shift each curve by the error
-    measured = (freqs[0], freqs[4])
+    measured = (freqs0[0], freqs1[0])
     shifts = [curve[-2] * (target - f) for curve, target, f in zip(los, LO_HZ, measured)]
-    return inner, k_hz, shifts, measured
+    return inner, k_los, shifts, measured
 
 
-def steered_trim(env, header, los, shifts, inner, k_hz, say=print):
-    """Inner trim of each LO at STEERED_SHARE of the coupling rate, from one staircase.
+def steered_trim(env, header, los, shifts, inner, k_los, say=print):
+    """Inner trim of each LO at STEERED_SHARE of its coupling rate, one staircase a LO side by side.
 
     For each LO: +d at the zero-phase trim, +d with the inner input 3 mV higher, -d at the
     same, -d at the zero-phase trim. The error (phi12 - phi34) / 2 is even in the sense,
     so its mean over the two senses against the inner offset gives the trim.
     """
-    d = STEERED_SHARE * k_hz
-    stairs = Staircase(STEERED_NS * len(los))
-    ends = {"vtune1": [], "vtune4": [], "vtune_in": []}
-    for curve, shift in zip(los, shifts):
+
+    def one(index):
+        curve, shift, d = los[index], shifts[index], STEERED_SHARE * k_los[index]
+        stairs = Staircase(STEERED_NS)
         v = float(np.polyval(curve, 0.0)) + shift
+        ends = {"vtune1": [], "vtune4": [], "vtune_in": []}
         for sense, offset in ((1, 0.0), (1, STEERED_STEP), (-1, STEERED_STEP), (-1, 0.0)):
             ends["vtune1"].append(float(np.polyval(curve, sense * d)) + shift)
             ends["vtune4"].append(float(np.polyval(curve, -sense * d)) + shift)
             ends["vtune_in"].append(v + inner + offset)
-    for name, levels in ends.items():
-        stairs.add(name, levels)
-    t, outputs = simulate(env, "steered_trim", top_deck("phase bench: steered inner trim", header, env.netlist, stairs))
-    steps = measure.staircase(t, outputs, stairs.edges())
-    trims = []
-    for index in range(len(los)):
-        four = steps[4 * index : 4 * index + 4]
+        for name, levels in ends.items():
+            stairs.add(name, levels)
+        deck = top_deck("phase bench: steered inner trim", header, env.netlist, stairs)
+        t, outputs = simulate(env, f"steered_trim{index}", deck)
+        four = measure.staircase(t, outputs, stairs.edges())
         for i, step in enumerate(four):
             if not step.locked:
                 raise MeasureError(f"steered trim run, LO {index}: step {i} is not locked")
@@ -165,13 +177,19 @@ def steered_trim(env, header, los, shifts, inner, k_hz, say=print):
         slope = ((error[1] + error[2]) / 2 - at_trim) / STEERED_STEP
         if slope == 0:
             raise MeasureError(f"LO {index}: the inner input does not move the end phases when steered")
-        trims.append(inner - at_trim / slope)
+        trimmed = inner - at_trim / slope
         phase = float(np.mean(np.abs(four[0].phases_deg)))
-        say(
+        line = (
             f"# LO {index}: at {d / 1e6:.2f} MHz ({phase:.1f} deg) the zero-phase trim leaves "
-            f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trims[-1] * 1e3:+.2f} mV"
+            f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trimmed * 1e3:+.2f} mV"
         )
-    return trims
+        return trimmed, line
+
+    with concurrent.futures.ThreadPoolExecutor(len(los)) as pool:
+        done = list(pool.map(one, range(len(los))))
+    for _, line in done:
+        say(line)
+    return [trimmed for trimmed, _ in done]
 
 
 def calibration_key(header, netlist):
@@ -194,8 +212,8 @@ def calibrate(env, header, store=None):
     other sample of the same sign-off run. The first to need it makes it, and the others
     wait for it and read it. It is kept in store, by default the bench's folder over the
     runs, so it holds for this sign-off run only. The fields are those of the returned
-    dict: curves, shifts, inner, k_hz, found, trims, chord, and the search staircase's
-    levels and freqs.
+    dict: curves, shifts, inner, k_los (the coupling rate of each LO) and k_hz (the first
+    LO's), found, trims, chord, and the search staircase's levels and freqs.
     """
     store = store or env.folder.parent
     store.mkdir(parents=True, exist_ok=True)
@@ -219,15 +237,17 @@ def calibrate(env, header, store=None):
 
         curves, chord, levels, freqs = find_lo(env, header)
         say(f"# steepest 0.1 V chord of the tuning curve in the band: {chord / 1e9:.3f} GHz/V")
-        inner, k_hz, shifts, found = trim(env, header, curves)
-        say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {k_hz / 1e6:.2f} MHz")
-        trims = steered_trim(env, header, curves, shifts, inner, k_hz, say)
+        inner, k_los, shifts, found = trim(env, header, curves)
+        rates = " and ".join(f"{k / 1e6:.2f}" for k in k_los)
+        say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {rates} MHz at the two LOs")
+        trims = steered_trim(env, header, curves, shifts, inner, k_los, say)
         data = {
             "made_in": f"{env.folder.parent.name}/{env.folder.name}",
             "log": log,
             "curves": [list(map(float, c)) for c in curves],
             "inner": inner,
-            "k_hz": k_hz,
+            "k_hz": k_los[0],
+            "k_los": k_los,
             "shifts": [float(x) for x in shifts],
             "found": [float(x) for x in found],
             "trims": trims,
@@ -323,7 +343,7 @@ def main():
     print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {env.mismatch()}")
 
     calibration = calibrate(env, nominal)
-    curves, shifts, trims, k_hz = (calibration[key] for key in ("curves", "shifts", "trims", "k_hz"))
+    curves, shifts, trims, k_los = (calibration[key] for key in ("curves", "shifts", "trims", "k_los"))
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
     # made. A nominal run, the longest of the sign-off and the one that sets its wall time,
@@ -337,7 +357,7 @@ def main():
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):
             for sense in (+1, -1):
-                jobs[index, sense] = pool.submit(shared_steer, env, env.folder.parent, index, sense, curve, shift, trims[index], k_hz)
+                jobs[index, sense] = pool.submit(shared_steer, env, env.folder.parent, index, sense, curve, shift, trims[index], k_los[index])
         runs = {key: job.result() for key, job in jobs.items()}
 
     spans, spreads, ratios = [], [], []
@@ -361,7 +381,7 @@ def main():
 
     report("kvco_band_chord_ghz_v", calibration["chord"] / 1e9, 3)
     report("inner_trim_mv", trims[0] * 1e3)
-    report("coupling_mhz", k_hz / 1e6)
+    report("coupling_mhz", k_los[0] / 1e6)
     report("amplitude_ratio", max(ratios))
     report("span_deg", min(spans))
     report("spread_deg", max(spreads))

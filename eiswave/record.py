@@ -1,4 +1,4 @@
-"""Figures of a sampled signoff run, gathered into a results table."""
+"""Figures of signoff runs, and the results tables written from them."""
 
 from __future__ import annotations
 
@@ -11,7 +11,7 @@ from pathlib import Path
 
 from eiswave import MeasureError
 
-__all__ = ["read_figures", "sample_figures", "write_table", "git_commit"]
+__all__ = ["read_figures", "sample_figures", "write_csv", "write_table", "git_commit"]
 
 _FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)\s*$")
 _SAMPLE = re.compile(r"_sample_(\d+)$")
@@ -72,6 +72,21 @@ def sample_figures(folder: str | os.PathLike, names: list[str]) -> list[tuple[in
     return rows
 
 
+def write_csv(path: str | os.PathLike, notes: list[str], header: list[str], rows) -> None:
+    """Writes a CSV table under comment lines, one '# ' line a note.
+
+    The parent folder is made when missing.  Lines end in a bare newline on every platform.
+    """
+    out = Path(path)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    with out.open("w", newline="") as handle:
+        for note in notes:
+            handle.write(f"# {note}\n")
+        writer = csv.writer(handle, lineterminator="\n")
+        writer.writerow(header)
+        writer.writerows(rows)
+
+
 def write_table(path: str | os.PathLike, rows, names: list[str], notes: list[str]) -> dict[str, float]:
     """Writes the samples as CSV under comment lines, and returns each figure's sample sigma.
 
@@ -82,18 +97,10 @@ def write_table(path: str | os.PathLike, rows, names: list[str], notes: list[str
         raise MeasureError(f"{len(rows)} sample(s); a sigma needs at least 2")
     columns = {name: [figures[name] for _, figures in rows] for name in names}
     sigmas = {name: statistics.stdev(values) for name, values in columns.items()}
-    out = Path(path)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    with out.open("w", newline="") as handle:
-        for note in notes:
-            handle.write(f"# {note}\n")
-        for name, values in columns.items():
-            handle.write(f"# {name}: mean {statistics.fmean(values):.6g}, sigma {sigmas[name]:.6g}, "
-                         f"from {min(values):.6g} to {max(values):.6g}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["sample"] + names)
-        for number, figures in rows:
-            writer.writerow([number] + [f"{figures[name]:.10g}" for name in names])
+    spreads = [f"{name}: mean {statistics.fmean(values):.6g}, sigma {sigmas[name]:.6g}, "
+               f"from {min(values):.6g} to {max(values):.6g}" for name, values in columns.items()]
+    write_csv(path, [*notes, *spreads], ["sample"] + names,
+              ([number] + [f"{figures[name]:.10g}" for name in names] for number, figures in rows))
     return sigmas
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes results/lock_transient.csv from the lock record of an array bench run at tt."""
 
-import csv
 import pathlib
 import re
 import sys
@@ -11,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from eiswave import MeasureError, bench, measure, record, wave  # noqa: E402
-from record_mismatch import commit  # noqa: E402
 
 # Rows start at the first cycle in which every output swings at least this much, because
 # before the kicks have grown the crossings are those of microvolt ripple.
@@ -81,19 +79,12 @@ def main():
         "phases are unwrapped in time and end in (-180, 180]",
         "run figures: " + ", ".join(f"{name} {value:g}" for name, value in figures.items()),
         f"made by: {command}",
-        f"commit: {commit()}",
+        f"commit: {record.git_commit()}",
         "written by sweeps/record_lock.py",
     ]
-    target = pathlib.Path(path)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    with open(target, "w", newline="") as handle:
-        for note in notes:
-            handle.write(f"# {note}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in table:
-            writer.writerow([f"{row[0] * 1e9:.4f}", f"{row[1] / 1e9:.5f}",
-                             *(f"{a:.4f}" for a in row[2:6]), *(f"{p:.2f}" for p in row[6:9])])
+    rows = [[f"{row[0] * 1e9:.4f}", f"{row[1] / 1e9:.5f}", *(f"{a:.4f}" for a in row[2:6]), *(f"{p:.2f}" for p in row[6:9])]
+            for row in table]
+    record.write_csv(path, notes, COLUMNS, rows)
     print(f"{path}: {len(table)} rows from {table[0, 0] * 1e9:.1f} to {table[-1, 0] * 1e9:.1f} ns, "
           f"lock time {figures.get('lock_ns', float('nan')):g} ns")
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Writes results/phase_noise_terms.csv from a run of the phase_noise bench."""
 
-import csv
 import pathlib
 import re
 import sys
@@ -11,7 +10,6 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from eiswave import MeasureError, bench, leeson, record  # noqa: E402
-from record_mismatch import commit  # noqa: E402
 
 TERMS = (
     ("leeson", "leeson_dbc"),
@@ -76,18 +74,11 @@ def main():
         "and the estimate has no flicker term, so it reads low below the 1/f^3 corner",
         "total: power sum of the four terms",
         f"made by: {command}",
-        f"commit: {commit()}",
+        f"commit: {record.git_commit()}",
         "written by sweeps/record_phase_noise.py",
     ]
-    target = pathlib.Path(path)
-    target.parent.mkdir(parents=True, exist_ok=True)
-    with open(target, "w", newline="") as handle:
-        for note in notes:
-            handle.write(f"# {note}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["term", "l_1mhz_dbc", "slope_db_per_decade"])
-        for term, name in TERMS:
-            writer.writerow([term, f"{figures[name]:.2f}", f"{SLOPE_DB_PER_DECADE:g}"])
+    rows = [[term, f"{figures[name]:.2f}", f"{SLOPE_DB_PER_DECADE:g}"] for term, name in TERMS]
+    record.write_csv(path, notes, ["term", "l_1mhz_dbc", "slope_db_per_decade"], rows)
     print(f"{path}: total {figures['l_1mhz_dbc']:.2f} dBc/Hz at 1 MHz from {folder}")
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Writes results/sweep_phase.csv or results/sweep_lock.csv from a run of the sweep bench."""
 
+import csv
 import pathlib
 import sys
 import tomllib
@@ -55,11 +56,8 @@ def main():
         *failures(folder, corners),
         *[f"problem: {problem}" for problem in problems],
     ]
-    path = pathlib.Path(table)
-    path.parent.mkdir(parents=True, exist_ok=True)
     columns = sweep.PHASE_COLUMNS if kind == "phase" else sweep.LOCK_COLUMNS
-    path.write_text("".join(f"# {line}\n" for line in header) + ",".join(columns) + "\n"
-                    + "".join(line + "\n" for line in lines))
+    record.write_csv(table, header, columns, csv.reader(lines))
     print(f"{table}: {len(lines)} rows from {', '.join(corners)}")
     if problems:
         raise MeasureError("; ".join(problems))

@@ -10,7 +10,6 @@ import tomllib
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from eiswave import MeasureError, bench, record  # noqa: E402
-from record_mismatch import commit  # noqa: E402
 from tuning_curves import COLUMNS, FREE_TRAN, LOCKED_NS, WINDOW  # noqa: E402
 
 LIMITS = pathlib.Path(__file__).resolve().parent.parent / "signoff" / "eiswave.limits.toml"
@@ -65,7 +64,7 @@ def main():
         f"{LOCKED_NS[1]} ns steps ({LOCKED_NS[0]} ns for the first) judged over their last {WINDOW * 1e9:g} ns",
         "spread_mhz: largest frequency difference among the VCOs of the row",
         f"made by: {command}",
-        f"commit: {commit()}",
+        f"commit: {record.git_commit()}",
         "written by sweeps/record_tuning.py",
     ]
     for corner, (_, figures, netlist) in gathered.items():
@@ -74,16 +73,8 @@ def main():
     for problem in problems:
         notes.append(f"missing: {problem}")
 
-    path = pathlib.Path(table)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        for note in notes:
-            handle.write(f"# {note}\n")
-        writer = csv.writer(handle, lineterminator="\n")
-        writer.writerow(["corner"] + COLUMNS)
-        for corner, (rows, _, _) in gathered.items():
-            for row in rows:
-                writer.writerow([corner] + [row[name] for name in COLUMNS])
+    rows = [[corner] + [row[name] for name in COLUMNS] for corner, (curve, _, _) in gathered.items() for row in curve]
+    record.write_csv(table, notes, ["corner"] + COLUMNS, rows)
     print(f"{table}: {sum(len(rows) for rows, _, _ in gathered.values())} rows from {', '.join(gathered) or 'no corner'}")
     if problems:
         raise MeasureError("; ".join(problems))

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from eiswave import MeasureError
-from eiswave.record import read_figures, sample_figures, write_table
+from eiswave.record import read_figures, sample_figures, write_csv, write_table
 
 CASES = Path(__file__).parent / "cases"
 NAMES = ["freq_a_mhz", "offset_mhz", "am_fm_mhz_v"]
@@ -39,6 +39,14 @@ def test_sample_figures_fail_on_a_missing_figure_or_no_samples(tmp_path):
         sample_figures(CASES / "sampled_run_missing/vco_mismatch", NAMES)
     with pytest.raises(MeasureError, match="no sample folders"):
         sample_figures(tmp_path, NAMES)
+
+
+def test_write_csv_puts_notes_above_the_header(tmp_path):
+    out = tmp_path / "results" / "table.csv"
+    write_csv(out, ["made by: make sweep", "commit: abc"], ["corner", "freq_ghz"],
+              [["tt", "2.40"], ["slow, hot", 2.35]])
+    assert out.read_bytes() == (b"# made by: make sweep\n# commit: abc\ncorner,freq_ghz\n"
+                                b"tt,2.40\n\"slow, hot\",2.35\n")
 
 
 def test_write_table_gives_the_sample_sigma(tmp_path):
