@@ -45,7 +45,7 @@ PROBE_STEP = 0.01
 # inner offset moves that error by 1 to 2 degrees there.
 STEERED_SHARE = 0.69
 STEERED_STEP = 0.003
-STEERED_NS = [150, 100, 150, 100]
+STEERED_NS = [150, 100]
 
 # End detuning of each steering step as a share of the LO's probed coupling rate, that is
 # sin(phase) for ideal coupling. The couplers saturate at large phase, so the real phase
@@ -62,7 +62,18 @@ SPREAD_SPAN_DEG = 45.0
 # the lock edge, so every step gets 100 ns before its last 20 ns are judged. The first
 # starts from the operating point and gets 20 ns more for the oscillators to grow.
 STEER_NS = [120] + [100] * (len(SHARES) - 1)
-TRIM_NS = [100] * 4
+TRIM_NS = [100] * 2
+
+
+def side_by_side(env, runs):
+    """simulate() of each (name, title, header, stairs), in threads of their own, in order.
+
+    The calibration is cut into short runs from the operating point, because the corner's
+    nominal run and every mismatch sample of it wait for the calibration, while the cores
+    are still mostly idle.
+    """
+    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+        return list(pool.map(lambda run: simulate(env, run[0], top_deck(run[1], run[2], env.netlist, run[3])), runs))
 
 
 def find_lo(env, header):
@@ -97,7 +108,7 @@ def find_lo(env, header):
 
 
 def trim(env, header, los):
-    """Inner trim, each LO's coupling rate and curve shift, from two staircases side by side.
+    """Inner trim, each LO's coupling rate and curve shift, from three short runs side by side.
 
     First LO: common tuning at zero detuning, the inner input 10 mV either side, and a 10 mV
     end-detuning probe. Second LO: zero detuning and the same probe. The coupling rate is
@@ -106,26 +117,30 @@ def trim(env, header, los):
     two steps longer to reach 45 degrees.
     """
     v0, v1 = (float(np.polyval(curve, 0.0)) for curve in los)
-    first = Staircase(TRIM_NS[:4])
-    first.add("vtune1", [v0, v0, v0, v0 - PROBE_STEP])
-    first.add("vtune4", [v0, v0, v0, v0 + PROBE_STEP])
-    first.add("vtune_in", [v0, v0 - TRIM_STEP, v0 + TRIM_STEP, v0])
-    second = Staircase(TRIM_NS[:2])
-    second.add("vtune1", [v1, v1 - PROBE_STEP])
-    second.add("vtune4", [v1, v1 + PROBE_STEP])
-    second.add("vtune_in", [v1, v1])
-    runs = [(f"trim{i}", stairs) for i, stairs in enumerate((first, second))]
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        waves = list(pool.map(lambda run: simulate(env, run[0], top_deck("phase bench: inner trim", header, env.netlist, run[1])), runs))
-
-    results = []
-    for (name, stairs), (t, outputs) in zip(runs, waves):
-        steps = measure.staircase(t, outputs, stairs.edges())
-        for i, step in enumerate(steps):
+    # each run: LO's common tuning, end-detuning probe and inner offset of its two steps
+    plan = (
+        ("trim0", v0, [0.0, 0.0], [0.0, -TRIM_STEP]),
+        ("trim1", v0, [0.0, PROBE_STEP], [TRIM_STEP, 0.0]),
+        ("trim2", v1, [0.0, PROBE_STEP], [0.0, 0.0]),
+    )
+    runs = []
+    for name, v, probe, offset in plan:
+        stairs = Staircase(TRIM_NS)
+        stairs.add("vtune1", [v - p for p in probe])
+        stairs.add("vtune4", [v + p for p in probe])
+        stairs.add("vtune_in", [v + o for o in offset])
+        runs.append((name, "phase bench: inner trim", header, stairs))
+    steps, freqs = [], []
+    for (name, _, _, stairs), (t, outputs) in zip(runs, side_by_side(env, runs)):
+        judged = measure.staircase(t, outputs, stairs.edges())
+        for i, step in enumerate(judged):
             if not step.locked:
                 raise MeasureError(f"{name} run: step {i} is not locked")
-        results.append((steps, step_frequencies(t, outputs, stairs.edges())))
-    (steps0, freqs0), (steps1, freqs1) = results
+        steps += judged
+        freqs += step_frequencies(t, outputs, stairs.edges())
+    # zero, inner -10 mV, inner +10 mV, probe at the first LO; zero, probe at the second
+    steps0, steps1 = steps[:4], steps[4:]
+    freqs0, freqs1 = freqs[:4], freqs[4:]
 
     # (phi12 - phi34) / 2 is odd in the inner offset and zero when trimmed
     offsets = [0.0, -TRIM_STEP, TRIM_STEP]
@@ -148,48 +163,46 @@ def trim(env, header, los):
 
 
 def steered_trim(env, header, los, shifts, inner, k_los, say=print):
-    """Inner trim of each LO at STEERED_SHARE of its coupling rate, one staircase a LO side by side.
+    """Inner trim of each LO at STEERED_SHARE of its coupling rate, from short runs side by side.
 
     For each LO: +d at the zero-phase trim, +d with the inner input 3 mV higher, -d at the
-    same, -d at the zero-phase trim. The error (phi12 - phi34) / 2 is even in the sense,
-    so its mean over the two senses against the inner offset gives the trim.
+    same, -d at the zero-phase trim, one run a sense. The error (phi12 - phi34) / 2 is even
+    in the sense, so its mean over the two senses against the inner offset gives the trim.
     """
-
-    def one(index):
-        curve, shift, d = los[index], shifts[index], STEERED_SHARE * k_los[index]
-        stairs = Staircase(STEERED_NS)
+    runs = []
+    for index, (curve, shift, k_hz) in enumerate(zip(los, shifts, k_los)):
+        d = STEERED_SHARE * k_hz
         v = float(np.polyval(curve, 0.0)) + shift
-        ends = {"vtune1": [], "vtune4": [], "vtune_in": []}
-        for sense, offset in ((1, 0.0), (1, STEERED_STEP), (-1, STEERED_STEP), (-1, 0.0)):
-            ends["vtune1"].append(float(np.polyval(curve, sense * d)) + shift)
-            ends["vtune4"].append(float(np.polyval(curve, -sense * d)) + shift)
-            ends["vtune_in"].append(v + inner + offset)
-        for name, levels in ends.items():
-            stairs.add(name, levels)
-        deck = top_deck("phase bench: steered inner trim", header, env.netlist, stairs)
-        t, outputs = simulate(env, f"steered_trim{index}", deck)
-        four = measure.staircase(t, outputs, stairs.edges())
-        for i, step in enumerate(four):
+        for sense, offsets in ((1, (0.0, STEERED_STEP)), (-1, (STEERED_STEP, 0.0))):
+            stairs = Staircase(STEERED_NS)
+            stairs.add("vtune1", [float(np.polyval(curve, sense * d)) + shift] * 2)
+            stairs.add("vtune4", [float(np.polyval(curve, -sense * d)) + shift] * 2)
+            stairs.add("vtune_in", [v + inner + o for o in offsets])
+            name = f"steered_trim{index}{'p' if sense > 0 else 'n'}"
+            runs.append((name, "phase bench: steered inner trim", header, stairs))
+    steps = []
+    for (name, _, _, stairs), (t, outputs) in zip(runs, side_by_side(env, runs)):
+        judged = measure.staircase(t, outputs, stairs.edges())
+        for i, step in enumerate(judged):
             if not step.locked:
-                raise MeasureError(f"steered trim run, LO {index}: step {i} is not locked")
+                raise MeasureError(f"{name} run: step {i} is not locked")
+        steps += judged
+
+    trims = []
+    for index, k_hz in enumerate(k_los):
+        four = steps[4 * index : 4 * index + 4]
         error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in four]
         at_trim = (error[0] + error[3]) / 2
         slope = ((error[1] + error[2]) / 2 - at_trim) / STEERED_STEP
         if slope == 0:
             raise MeasureError(f"LO {index}: the inner input does not move the end phases when steered")
-        trimmed = inner - at_trim / slope
+        trims.append(inner - at_trim / slope)
         phase = float(np.mean(np.abs(four[0].phases_deg)))
-        line = (
-            f"# LO {index}: at {d / 1e6:.2f} MHz ({phase:.1f} deg) the zero-phase trim leaves "
-            f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trimmed * 1e3:+.2f} mV"
+        say(
+            f"# LO {index}: at {STEERED_SHARE * k_hz / 1e6:.2f} MHz ({phase:.1f} deg) the zero-phase trim leaves "
+            f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trims[-1] * 1e3:+.2f} mV"
         )
-        return trimmed, line
-
-    with concurrent.futures.ThreadPoolExecutor(len(los)) as pool:
-        done = list(pool.map(one, range(len(los))))
-    for _, line in done:
-        say(line)
-    return [trimmed for trimmed, _ in done]
+    return trims
 
 
 def calibration_key(header, netlist):
@@ -346,13 +359,12 @@ def main():
     curves, shifts, trims, k_los = (calibration[key] for key in ("curves", "shifts", "trims", "k_los"))
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
-    # made. A nominal run, the longest of the sign-off and the one that sets its wall time,
-    # runs them side by side, each in a process of its own with its own folder and one
-    # ngspice thread, so it takes a larger share of the cores while the mismatch samples
-    # wait. A sample runs them one after another: side by side in every run, the cores
-    # were only shared more thinly and the whole sign-off took longer.
+    # made. A nominal run goes on to the lock edge, about twice as many steps as a mismatch
+    # sample, so it runs them two at a time, each in a process of its own with its own
+    # folder and one ngspice thread, and ends at about the time the samples do. A sample
+    # runs them one after another. More processes than cores only share them more thinly.
     jobs = {}
-    workers = 1 if env.mismatch() else 4
+    workers = 1 if env.mismatch() else 2
     sys.stdout.flush()  # or the forked workers would print it again when they end
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):

@@ -33,7 +33,7 @@ XPCB vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=6.4 l=1 nf=1 ad=1.856 as=1.856 pd
 
 * pfet reference, 10 uA per unit
 * 8/1 is the smallest unit that keeps output-to-output sigma near 0.6 %. The reference has
-* 20 units at 200 uA against 97 other units on vpg, which gives vpg a small-signal time
+* 20 units at 200 uA against 89 other units on vpg, which gives vpg a small-signal time
 * constant near 3 ns. The 4/0.35 cascode units have a lower vth than the mirror units,
 * which widens the mirror units' vds.
 XPREF vpgs vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=20 mult=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -57,20 +57,18 @@ XNKI bankkick bankup vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.121
 XNKG vpg bankkick vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNKC vpc bankkick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VCO tail references, 120 uA each
-* 120 rather than 100 uA keeps gm Rp / 2 above 2 at the hot crossings of supply and
-* temperature (1.87 at ff, 1.98 V, 85 C with passives high at 100 uA)
+* VCO tail references, 100 uA each
 * Every output is its own pair of instances built from the 10 uA unit, with m and mult
 * equal so that the mismatch model sees the whole area. To give the inner VCOs a
 * different tail, change m and mult on both devices of ivco2 and ivco3 together.
-XPV1 sv1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV1C ivco1 vpc sv1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPV2 sv2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV2C ivco2 vpc sv2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPV3 sv3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV3C ivco3 vpc sv3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPV4 sv4 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=12 mult=12 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XPV4C ivco4 vpc sv4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=12 mult=12 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPV1 sv1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV1C ivco1 vpc sv1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPV2 sv2 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV2C ivco2 vpc sv2 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPV3 sv3 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV3C ivco3 vpc sv3 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPV4 sv4 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XPV4C ivco4 vpc sv4 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer references, 100 uA each
 XPB1 sb1 vpg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -2,12 +2,12 @@
 .subckt ewa_vco tp tn vtune vbg1 vbg2 ibias vdd vss
 
 * cross-coupled pair
-* 56/0.15 in 8 fingers: gm*Rp/2 about 2.7 at slow and cold on the 3.6 mA tail, at the bottom of the tuning range,
+* 72/0.15 in 8 fingers: gm*Rp/2 above 2 at the hot crossings of supply and temperature,
 * where Rp is lowest
-XMP tp tn tail vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
-XMN tn tp tail vss sky130_fd_pr__nfet_01v8 w=56 l=0.15 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+XMP tp tn tail vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+XMN tn tp tail vss sky130_fd_pr__nfet_01v8 w=72 l=0.15 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
-* tail mirror, 1:30 from 120 uA, so 3.6 mA
+* tail mirror, 1:30 from 100 uA
 * L = 0.5 for output resistance and lower flicker noise
 XMD ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.56 pd=127.4 ps=135.8

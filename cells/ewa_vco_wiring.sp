@@ -10,8 +10,10 @@ CTN tn vss 70f
 CTT tp tn 33f
 CTPD tp vdd 11f
 CTND tn vdd 11f
-CTPS tp tail 13f
-CTNS tn tail 13f
+* the 72 um pair added about 3 fF to each tank node, most of it on unnamed nets near
+* the pair, taken here as tank to tail
+CTPS tp tail 16f
+CTNS tn tail 16f
 
 * bank A gate nodes: MIM plate fringe to the tank, finger poly to source and drain
 CAPT gap tp 89f

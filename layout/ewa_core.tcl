@@ -15,7 +15,7 @@ set fixed_w 13
 set fixed_l 13
 
 # pair, tail and couplers
-set pair_w 7
+set pair_w 9
 set pair_fingers 8
 set pair_l 0.15
 set tail_w 4

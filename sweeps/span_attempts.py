@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import model  # noqa: E402
 from toprun import SPICEINIT, Staircase  # noqa: E402
 
-from eiswave import MeasureError, measure, vdp, wave  # noqa: E402
+from eiswave import MeasureError, measure, record, vdp, wave  # noqa: E402
 
 # end detuning as a share of the coupling rate, 100 ns a step as in the phase bench
 SHARES = np.round(np.arange(0.60, 1.30, 0.02), 4)
@@ -87,24 +87,21 @@ def main():
     values = json.loads(card_path.read_text())
     vdd, k_hz = values.pop("vdd"), values.pop("k_hz")
     corner = values.pop("corner")
-    commit = subprocess.run(["git", "rev-parse", "HEAD"], cwd=ROOT, capture_output=True, text=True, check=True).stdout.strip()
     folder = ROOT / "build" / "span_attempts"
     rows = []
     for index, (name, changed) in enumerate(attempts(values, vdd).items()):
         share, phases = lock_edge(folder, f"attempt{index}", changed, vdd, k_hz)
-        rows.append((name, share, phases))
+        rows.append([name, f"{share:.2f}", *(f"{p:.2f}" for p in phases), f"{np.mean(phases):.2f}", f"{np.ptp(phases):.2f}"])
         print(f"{name}: locked to {share:.2f} of the coupling rate, phases {' '.join(f'{p:.2f}' for p in phases)}", flush=True)
-    lines = [
-        "# span attempts on the Van der Pol model, coarse mode, positive end detuning at the model's own inner VCOs",
-        f"# model card from {card_path} ({corner}, coupling rate {k_hz / 1e6:.2f} MHz)",
-        f"# made by: {command}",
-        f"# commit: {commit}",
-        "# written by sweeps/span_attempts.py",
-        "attempt,edge_share,phase12_deg,phase23_deg,phase34_deg,mean_deg,spread_deg",
+    notes = [
+        "span attempts on the Van der Pol model, coarse mode, positive end detuning at the model's own inner VCOs",
+        f"model card from {card_path} ({corner}, coupling rate {k_hz / 1e6:.2f} MHz)",
+        f"made by: {command}",
+        f"commit: {record.git_commit()}",
+        "written by sweeps/span_attempts.py",
     ]
-    for name, share, phases in rows:
-        lines.append(f"{name},{share:.2f},{phases[0]:.2f},{phases[1]:.2f},{phases[2]:.2f},{np.mean(phases):.2f},{np.ptp(phases):.2f}")
-    output.write_text("\n".join(lines) + "\n")
+    header = ["attempt", "edge_share", "phase12_deg", "phase23_deg", "phase34_deg", "mean_deg", "spread_deg"]
+    record.write_csv(output, notes, header, rows)
 
 
 if __name__ == "__main__":

@@ -76,6 +76,10 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Real inductors in the bias start-up deck started the tanks from numerical noise near 75 ns.** That deck only judges the bias, so its inductors are their 1.92 ohm DC resistance.
 
+**The upper LO's staircases ran two steps longer.** The phase bench probed the coupling rate at 2.400 GHz only and steered both LOs in shares of it, but the same end detuning gives about 6 degrees less phase at 2.4835 GHz, so every staircase there, a mismatch sample's too, needed five steps instead of three to reach 45 degrees. Each LO now has its own probe, 30.91 and 33.75 MHz at tt, and both reach 45 degrees at the third step (`signoff sim signoff/eiswave.toml phase --corner tt --samples 0` of commit 1b21fb3, extracted core). The probe of the upper LO and the steered trims of the two LOs run side by side, so the calibration that every tt sample waits for is shorter too.
+
+**Three recorders could not run.** sweeps/record_lock.py, record_phase_noise.py and record_tuning.py still imported commit() from record_mismatch.py after commit 385d465 had moved it to eiswave.record, so `make datasheet-data` would have stopped with an ImportError before writing its tables. The tables then in results/ were recorded at commit 6d93c51, before the move. The recorders now call record.git_commit() and share one CSV writer.
+
 ## Layout and extraction
 
 **Metal and well rules of the first drawing.** Magic's full rules flagged the m1 sheet that joined source and drain across whole varactor rows (met1.3b, wide metal), fingers more than 15 um from an n-tap (LU.3), via4 painted over the MIM subcell, tank pads below the met5 minimum area, and two fixed-capacitor plate strips too close on the axis (met4.2). Per-finger bridges with short links, an n-tap column every 25 fingers, via4 moved into the MIM cell, larger pads and one joined strip cleared each.
@@ -119,5 +123,7 @@ The first figure was partly luck: the least-squares C(vt) put the model's inner 
 **Mismatch samples ran past the phase bench's time-out.** In the clean-clone run of commit d7bfbf6 five of the ten samples, which share the cores with the three nominal runs' side-by-side staircases, ran past 25 minutes; the same staircases took about 2.8 times as long as in the run of commit 0ecc226. The time-out is now 45 minutes (commit 8c54be5).
 
 ## Tried and taken back
+
+**120 uA tail references broke the model's agreement.** They met the start-up margin at every hot crossing (doc/crossings.md, attempt S1), and the whole sign-off with them (`.ci/run` on a clean clone of commit 1b21fb3) met every row but model_agreement, which read 5.809 degrees against at most 5. The larger swing (0.78 V in the model against 0.65 V) let the model's middle phase run further ahead of the core's, 3.3 degrees at the first step and 5.8 degrees at the core's last locked step, where the model had lost lock, and model_array_noise fell from 6.2 to 5.1 dB. The tails went back to 100 uA and the pair was widened instead (attempt S2), which leaves the swing where it was.
 
 **A 5% larger inner tail made the spread worse.** The phase bench prints an end-to-inner amplitude ratio of about 1.07 near 45 degrees, so we tried 105 uA on ivco2 and ivco3 (a half unit each in ewa_bias). At slow the spread at 2.400 GHz went from 3.6 to 7.3 degrees: the middle phase was already the smallest of the three, and the stronger inner VCOs pulled it further down. The ratio stays at 1.0 and the half units were removed.
