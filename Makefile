@@ -53,13 +53,9 @@ RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 signoff: build
 	@$(MAKE) --no-print-directory -j $(words $(RUNS)) --output-sync=target $(RUNS)
 
-# The phase bench's mismatch samples each hold one of signoff's cores while they wait for
-# the nominal calibration, so the whole-circuit run gets two more than the machine has.
-JOBS_eiswave := $(shell echo $$(( $$(nproc) + 2 )))
-
 signoff-%:
-	@echo "signoff run $(if $(JOBS_$*),-j $(JOBS_$*) )signoff/$*.toml"
-	@signoff run $(if $(JOBS_$*),-j $(JOBS_$*) )signoff/$*.toml
+	@echo "signoff run signoff/$*.toml"
+	@signoff run signoff/$*.toml
 
 test: unit signoff
 

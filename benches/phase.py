@@ -360,11 +360,12 @@ def main():
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
     # made. A nominal run goes on to the lock edge, about twice as many steps as a mismatch
-    # sample, so it runs them two at a time, each in a process of its own with its own
-    # folder and one ngspice thread, and ends at about the time the samples do. A sample
-    # runs them one after another. More processes than cores only share them more thinly.
+    # sample, so it runs them side by side, each in a process of its own with its own
+    # folder and one ngspice thread. A sample runs them one after another. Side by side in
+    # every run, or two at a time in the nominal runs, the cores were only shared more
+    # thinly and the whole sign-off took longer (doc/failures.md, Benches).
     jobs = {}
-    workers = 1 if env.mismatch() else 2
+    workers = 1 if env.mismatch() else 4
     sys.stdout.flush()  # or the forked workers would print it again when they end
     with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):

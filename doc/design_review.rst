@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, and row 30 from the loop-gain bench of the bias block's power-up sinks. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, and row 31 from the crossings of the specification's ranges. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -140,7 +140,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 26
      - The inner input was trimmed once, at zero phase and at 2.400 GHz, as the plan's phase bench has it. On the extracted core the ends and the inner VCOs then pulled apart as the phase grew: (phi12 - phi34) / 2 reached 1.6 degrees at tt and 2.2 at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses, and made most of the spread (5.44 degrees at slow, 3.18 at tt) and of the worst mismatch sample (8.05 degrees).
      - high
-     - Each LO gets its own trim on nominal devices at 0.69 of the coupling rate (40 to 47 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.84 / 2.19 / 1.91 degrees at tt / slow / fast and the worst sample 5.99 degrees (make signoff of commit 0ecc226).
+     - Each LO gets its own trim on nominal devices at 0.69 of its own coupling rate (46 to 48 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.66 / 2.61 / 1.81 degrees at tt / slow / fast and the worst sample 6.61 degrees (`.ci/run` on a clean clone of commit ecc567e).
      - phase bench (zero-phase error, slope and steered trim printed for each LO)
    * - 27
      - The plan takes the coupling resistance for the model from the coupler's DC value. A coupler that turns off near the negative peaks of the tank swing would pull like a larger resistance, and a linear resistor at the DC value would not agree with the core.
@@ -153,12 +153,17 @@ The plan was reviewed before design by readers who had only the requirements and
      - a and b are fitted over one cycle at the amplitude where the pair's describing function cancels the loaded tank's G from AC, so the fit matches the fundamental there. The model's amplitude is 0.648 V against the core's 0.672 V (tank 2, transient at the calibration point, dev run at tt).
      - model bench (amplitude_v), tests of eiswave.vdp
    * - 29
-     - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.8 degrees at 54 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees). The specification's limit is 5 degrees.
+     - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.6 degrees at 56 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees in an earlier run). The specification's limit is 5 degrees.
      - medium
-     - No fix. Three drives of the model were tried (doc/failures.md, Model). The bench gives the model exactly the core's tuning voltages and reads 4.82 degrees (signoff sim of commit 27ce430). The cause in the core that holds phi23 down is not found yet.
+     - No fix. Three drives of the model were tried (doc/failures.md, Model). The bench gives the model exactly the core's tuning voltages and reads 4.62 degrees (`.ci/run` on a clean clone of commit ecc567e). A larger swing widens the gap: with 120 uA tails (0.78 V in the model) it read 5.81 degrees, which is why row 31 widens the pair instead. The cause in the core that holds phi23 down is not found yet.
      - model bench (model_agreement)
    * - 30
      - The power-up sinks on vbg1 and vbg2 are loops that had not been shown stable. Each OTA drove only its sink's gate, so it reached several GHz of gain-bandwidth and each loop crossed over at 340 to 540 MHz among the mirror poles. With hold high and 30 uA to 3 mA of sink current, the worst phase margin was 15.0 / -2.9 / 19.0 deg for vbg1 and -6.9 / -9.6 / -3.0 deg for vbg2 at tt / slow / fast, and a 100 uA load step at 1 mA grew into a sustained oscillation. In the power-up transient the taps crossed their held value 9 to 13 times before settling.
      - high
      - A 0.1 pF MIM from each tap to its sink gate (Miller compensation). The worst margin is now 71.6 / 75.6 / 69.3 deg for vbg1 and 54.4 / 59.3 / 50.5 deg for vbg2, with crossovers of 54 to 151 MHz, and the load step swings back by 5 to 24 % of its peak. The slower loop lets each tap dip further after the ramp, and only the divider pulls it back up, so the taps come within 2 mV of their final value once hold falls, at 47 / 60 / 42 ns against 29 / 44 / 37 ns before, and the sink gates' release couples a 21 mV spike of 0.3 ns into the taps. bias_startup still reads 24.8 / 29.5 / 28.6 ns and the array locks in 90 / 95 / 90 ns against 100 / 105 / 95 ns. All figures are from schematic ewa_bias on the extracted core (signoff sim of commits 53b1a0f and 837022d, the transient figures read from the bias_startup record). At tt the bench's loop gain agrees with a Tian probe at the sink gate of a scratch copy of ewa_bias whose gate was split off, to 1 % in crossover and 0.6 deg in phase.
      - bias_sink bench (rows bias_sink_margin_vbg1 and bias_sink_margin_vbg2), bias_startup and array benches
+   * - 31
+     - At the hot crossings of the specification's ranges the start-up margin gm Rp / 2 fell below 2: 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 at ff, 1.62 V, 85 C and 1.953 at ss, 1.62 V, 85 C (startup bench, schematic VCO, make crossings of commit 7c1210f). Heat lowers the pair's gm and the tank's Rp together.
+     - medium
+     - The pair is 72/0.15 in 8 fingers instead of 56/0.15. The drawn pair has 9 um fingers in the same cell outline, and the core stays DRC and LVS clean. The margin at the three crossings is 2.069 / 2.132 / 2.185 (signoff sim of the change before commit ecc567e, crossings configuration) and 2.77 at slow, and the top of the band at slow falls from 2.657 to 2.642 GHz (`.ci/run` on a clean clone of commit ecc567e). 120 uA tail references met the crossings too, but raised the swing by a fifth and missed model_agreement (row 29).
+     - startup bench (startup_margin), make crossings, tuning bench

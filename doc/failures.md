@@ -78,6 +78,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The upper LO's staircases ran two steps longer.** The phase bench probed the coupling rate at 2.400 GHz only and steered both LOs in shares of it, but the same end detuning gives about 6 degrees less phase at 2.4835 GHz, so every staircase there, a mismatch sample's too, needed five steps instead of three to reach 45 degrees. Each LO now has its own probe, 30.91 and 33.75 MHz at tt, and both reach 45 degrees at the third step (`signoff sim signoff/eiswave.toml phase --corner tt --samples 0` of commit 1b21fb3, extracted core). The probe of the upper LO and the steered trims of the two LOs run side by side, so the calibration that every tt sample waits for is shorter too.
 
+**Two staircases at a time and two more cores made the sign-off slower.** The mismatch samples hold a core of the sign-off command's while they wait for the nominal calibration, and the nominal runs were taken to be the long pole, so one run gave the whole-circuit configuration 10 cores of the machine's 8 and ran each nominal run's staircases two at a time. `.ci/run` on a clean clone then took 45.3 minutes and 285 CPU minutes (commit ecc567e), against 37.8 minutes and 231 CPU minutes with 8 cores and four at a time (commit 1b21fb3). Seven samples started together, and 13 ngspice processes on 8 cores ran each 3.7 times slower than one alone. Eight copies of one 20 ns transient of the whole array, side by side on an idle machine, each took 1.67 times the CPU time of a single copy, so the machine gives less than five cores' worth of ngspice when every core is busy. Both settings went back.
+
 **Three recorders could not run.** sweeps/record_lock.py, record_phase_noise.py and record_tuning.py still imported commit() from record_mismatch.py after commit 385d465 had moved it to eiswave.record, so `make datasheet-data` would have stopped with an ImportError before writing its tables. The tables then in results/ were recorded at commit 6d93c51, before the move. The recorders now call record.git_commit() and share one CSV writer.
 
 ## Layout and extraction
