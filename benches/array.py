@@ -22,10 +22,13 @@ from eiswave import bench, steer  # toprun puts the project on the path
 LO_HZ = 2.44e9
 PHASE_DEG = 45.0
 
-# Common tuning staircase, up to the supply. On the extracted core 2.44 GHz lies near 1.22
-# to 1.26 V at the three corners, and between 1.0 and 1.6 V at the crossings of the
-# supply, temperature and passives, so the probe sits at 1.3 V.
+# Common tuning staircase, up to the supply. On the extracted core 2.44 GHz lies near 1.2
+# V at the three corners, and between 0.9 and 1.6 V at the crossings of the supply,
+# temperature and passives, so the probe sits at 1.3 V. At ff with passives high it lies
+# just below 0.9 V, and only then a second staircase from the operating point adds the
+# levels below.
 TUNE_LEVELS = (0.9, 1.0, 1.1, 1.2, 1.3, 1.4, 1.5, 1.6, 1.7, 1.8)
+LOW_LEVELS = (0.5, 0.6, 0.7, 0.8)
 PROBE_LEVEL = 1.3
 
 # The probe detunes the ends of the probe level by 10 mV, about 12 to 17 degrees, where
@@ -57,6 +60,14 @@ def search(env):
     t, outputs = simulate(env, "search", top_deck("array bench: LO search and probe", env.header, env.netlist, stairs))
     edges = stairs.edges()
     freqs = step_frequencies(t, outputs, edges[: len(levels) + 1], window=15e-9)
+    if max(freqs) < LO_HZ:
+        low = Staircase([80] + [25] * (len(LOW_LEVELS) - 1))
+        for name in ("vtune1", "vtune_in", "vtune4"):
+            low.add(name, list(LOW_LEVELS))
+        deck = top_deck("array bench: LO search below 0.9 V", env.header, env.netlist, low)
+        t_low, outputs_low = simulate(env, "search_low", deck)
+        freqs = step_frequencies(t_low, outputs_low, low.edges(), window=15e-9) + freqs
+        levels = list(LOW_LEVELS) + levels
     for level, f in zip(levels, freqs):
         print(f"# common tuning {level:.3f} V: {f / 1e9:.4f} GHz")
     curve = steer.tuning_curve(levels, freqs, LO_HZ)
