@@ -66,14 +66,24 @@ TRIM_NS = [100] * 2
 
 
 def side_by_side(env, runs):
-    """simulate() of each (name, title, header, stairs), in threads of their own, in order.
+    """Locked steps and step frequencies of the runs (name, title, header, stairs), run in
+    threads of their own, in order. Every step must be locked.
 
     The calibration is cut into short runs from the operating point, because the corner's
     nominal run and every mismatch sample of it wait for the calibration, while the cores
     are still mostly idle.
     """
     with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        return list(pool.map(lambda run: simulate(env, run[0], top_deck(run[1], run[2], env.netlist, run[3])), runs))
+        waves = list(pool.map(lambda run: simulate(env, run[0], top_deck(run[1], run[2], env.netlist, run[3])), runs))
+    steps, freqs = [], []
+    for (name, _, _, stairs), (t, outputs) in zip(runs, waves):
+        judged = measure.staircase(t, outputs, stairs.edges())
+        for i, step in enumerate(judged):
+            if not step.locked:
+                raise MeasureError(f"{name} run: step {i} is not locked")
+        steps += judged
+        freqs += step_frequencies(t, outputs, stairs.edges())
+    return steps, freqs
 
 
 def find_lo(env, header):
@@ -130,14 +140,7 @@ def trim(env, header, los):
         stairs.add("vtune4", [v + p for p in probe])
         stairs.add("vtune_in", [v + o for o in offset])
         runs.append((name, "phase bench: inner trim", header, stairs))
-    steps, freqs = [], []
-    for (name, _, _, stairs), (t, outputs) in zip(runs, side_by_side(env, runs)):
-        judged = measure.staircase(t, outputs, stairs.edges())
-        for i, step in enumerate(judged):
-            if not step.locked:
-                raise MeasureError(f"{name} run: step {i} is not locked")
-        steps += judged
-        freqs += step_frequencies(t, outputs, stairs.edges())
+    steps, freqs = side_by_side(env, runs)
     # zero, inner -10 mV, inner +10 mV, probe at the first LO; zero, probe at the second
     steps0, steps1 = steps[:4], steps[4:]
     freqs0, freqs1 = freqs[:4], freqs[4:]
@@ -180,13 +183,7 @@ def steered_trim(env, header, los, shifts, inner, k_los, say=print):
             stairs.add("vtune_in", [v + inner + o for o in offsets])
             name = f"steered_trim{index}{'p' if sense > 0 else 'n'}"
             runs.append((name, "phase bench: steered inner trim", header, stairs))
-    steps = []
-    for (name, _, _, stairs), (t, outputs) in zip(runs, side_by_side(env, runs)):
-        judged = measure.staircase(t, outputs, stairs.edges())
-        for i, step in enumerate(judged):
-            if not step.locked:
-                raise MeasureError(f"{name} run: step {i} is not locked")
-        steps += judged
+    steps, _ = side_by_side(env, runs)
 
     trims = []
     for index, k_hz in enumerate(k_los):
