@@ -165,5 +165,5 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 31
      - At the hot crossings of the specification's ranges the start-up margin gm Rp / 2 fell below 2: 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 at ff, 1.62 V, 85 C and 1.953 at ss, 1.62 V, 85 C (startup bench, schematic VCO, make crossings of commit 7c1210f). Heat lowers the pair's gm and the tank's Rp together.
      - medium
-     - The pair is 72/0.15 in 8 fingers instead of 56/0.15. The drawn pair has 9 um fingers in the same cell outline, and the core stays DRC and LVS clean. The margin at the three crossings is 2.069 / 2.132 / 2.185 (signoff sim of the change before commit ecc567e, crossings configuration) and 2.77 at slow, and the top of the band at slow falls from 2.657 to 2.642 GHz (`.ci/run` on a clean clone of commit ecc567e). 120 uA tail references met the crossings too, but raised the swing by a fifth and missed model_agreement (row 29).
+     - The pair is 72/0.15 in 8 fingers instead of 56/0.15. The drawn pair has 9 um fingers in the same cell outline, and the core stays DRC and LVS clean. The margin at the three crossings is 2.069 / 2.132 / 2.185 (make crossings of commit 3771b47) and 2.77 at slow, and the top of the band at slow falls from 2.657 to 2.642 GHz (`.ci/run` on a clean clone of commit ecc567e). 120 uA tail references met the crossings too, but raised the swing by a fifth and missed model_agreement (row 29).
      - startup bench (startup_margin), make crossings, tuning bench

@@ -22,57 +22,55 @@ The core (ewa_core) is four ewa_vco cells and three ewa_coupler cells, with half
 
 ## Results
 
-Figures from the schematic and from the drawn core's extraction stand side by side. The benches that hold the core (phase, range, array, tuning, bias_startup) ran twice: once on the extracted core, which is what sign-off judges, and once with `--schematic`. The benches of one VCO (startup, phase_noise) and of the replica hold no core; they simulate the schematic VCO with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. All are ngspice runs with the kit's models.
+Figures from the schematic and from the drawn core's extraction stand side by side. The benches that hold the core (range, array, tuning, bias_startup, bias_sink) ran twice: once on the extracted core, which is what sign-off judges, and once with `--schematic`. The phase bench ran on the extracted core only, because its 2.400 GHz LO lies below the schematic core's band (a). The benches of one VCO (startup, phase_noise) and of the replica hold no core; they simulate the schematic VCO with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. All are ngspice runs with the kit's models.
 
 | figure | limit | schematic | extracted core | corners | bench |
 |---|---|---|---|---|---|
-| adjacent-output phase span, coarse | at least 45 deg | no value (a) | 55.16 / 53.49 / 53.07 deg | tt / slow / fast | phase |
-| phase spread over the span up to 45 deg | at most 5 deg | no value (a) | 1.84 / 2.19 / 1.91 deg | tt / slow / fast | phase |
-| phase spread, worst of 10 mismatch samples | at most 8 deg | no value (a) | 5.99 deg | tt | phase |
-| fine over coarse slope | at most 0.5 | 0.392 | 0.394 | tt | range |
-| lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 80 / no value (a) / 70 ns (d) | 90 / 95 / 90 ns (d) | tt / slow / fast | array |
-| smallest output swing, peak differential | at least 0.4 V | 0.459 / no value (a) / 0.456 V | 0.466 / 0.455 / 0.461 V | tt / slow / fast | array |
-| total power | at most 60 mW | 43.4 mW (50.1 at fast) | 43.4 mW (36.9 / 50.3 at slow / fast) | tt | array |
-| free-running frequency, tuning at the supply | at most 2.30 GHz | **2.404 / 2.461 / 2.404** GHz (a) | 2.238 / 2.276 / 2.244 GHz | tt / slow / fast | tuning |
-| free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.058 / 3.008 / 3.096 GHz (a) | 2.698 / 2.657 / 2.732 GHz | tt / slow / fast | tuning |
+| adjacent-output phase span, coarse | at least 45 deg | not run (a) | 54.47 / 57.50 / 52.77 deg | tt / slow / fast | phase |
+| phase spread over the span up to 45 deg | at most 5 deg | not run (a) | 1.66 / 2.61 / 1.81 deg | tt / slow / fast | phase |
+| phase spread, worst of 10 mismatch samples | at most 8 deg | not run (a) | 6.61 deg | tt | phase |
+| fine over coarse slope | at most 0.5 | 0.393 | 0.394 | tt | range |
+| lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 85 / no value (a) / 70 ns | 90 / 95 / 90 ns | tt / slow / fast | array |
+| smallest output swing, peak differential | at least 0.4 V | 0.464 / no value (a) / 0.463 V | 0.472 / 0.458 / 0.469 V | tt / slow / fast | array |
+| total power | at most 60 mW | 43.4 mW (50.2 at fast) | 43.4 mW (37.0 / 50.4 at slow / fast) | tt | array |
+| free-running frequency, tuning at the supply | at most 2.30 GHz | **2.393 / 2.450 / 2.393** GHz (a) | 2.229 / 2.266 / 2.234 GHz | tt / slow / fast | tuning |
+| free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.036 / 2.988 / 3.072 GHz (a) | 2.682 / 2.642 / 2.714 GHz | tt / slow / fast | tuning |
 | bias outputs and vcg within 2% (project's own row) | at most 30 ns | 25.8 / 29.9 / 26.9 ns | 24.8 / 29.5 / 28.6 ns | tt / slow / fast | bias_startup |
-| power-up sink loops, worst phase margin (project's own rows) | at least 45 deg | vbg1 71.6 / 75.5 / 69.2, vbg2 55.1 / 59.7 / 51.0 deg (d) | vbg1 71.6 / 75.6 / 69.3, vbg2 54.4 / 59.3 / 50.5 deg (d) | tt / slow / fast | bias_sink |
-| start-up margin gm Rp / 2 | at least 2 | 2.48 | no core | slow | startup |
-| single-VCO swing in transient | at least 0.4 V | 0.486 V | no core | slow | startup |
+| power-up sink loops, worst phase margin (project's own rows) | at least 45 deg | vbg1 71.6 / 75.5 / 69.2, vbg2 55.1 / 59.7 / 51.0 deg | vbg1 71.6 / 75.6 / 69.3, vbg2 54.4 / 59.3 / 50.5 deg | tt / slow / fast | bias_sink |
+| start-up margin gm Rp / 2 | at least 2 | 2.77 | no core | slow | startup |
+| single-VCO swing in transient | at least 0.4 V | 0.489 V | no core | slow | startup |
 | replica loop phase margin | at least 45 deg | 72.5 / 62.2 / 78.0 deg | no core | tt / slow / fast | replica |
-| phase noise at 1 MHz, estimate | at most -112 dBc/Hz | -114.0 dBc/Hz | no core | slow, 85 C | phase_noise |
-| model against extracted core, largest adjacent-phase difference | at most 5 deg | no core | 4.82 deg (b) | tt | model |
-| coarse span (stretch) | at least 60 deg | no value (a) | 55.16 deg | tt | phase |
-| model array noise below one VCO (stretch) | at least 5 dB | model: 6.2 dB (b) | | tt | model_noise |
+| phase noise at 1 MHz, estimate | at most -112 dBc/Hz | -114.05 dBc/Hz | no core | slow, 85 C | phase_noise |
+| model against extracted core, largest adjacent-phase difference | at most 5 deg | no core | 4.62 deg (b) | tt | model |
+| coarse span (stretch) | at least 60 deg | not run (a) | 54.47 deg | tt | phase |
+| model array noise below one VCO (stretch) | at least 5 dB | model: 7.9 dB (b) | | tt | model_noise |
 
-The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.209 MHz and at most 17.1 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (e4bac75).
+The single-VCO mismatch run (`make vco-mismatch`, outside CI: two VCOs on one bias block at the typical steering centre, 30 fixed-seed samples, schematic VCO with ewa_vco_wiring) gives a VCO-to-VCO frequency sigma of 0.178 MHz and at most 14.3 MHz per volt of tank amplitude of AM-to-FM; results/vco_mismatch.csv holds every sample with its command and commit (ee931ba).
 
-The sweep run (`make sweep`, outside CI) steers the Van der Pol model (model/ewa_array.va) from zero end detuning to past its lock edge in both senses, at every corner and in both ranges, with its parameters taken from that corner's and range's own block simulations of the extracted core. Beside it, one staircase of the extracted core a corner and range runs on the same tuning voltages and stops after its first unlocked step. Both are steered at the phase bench's 2.400 GHz LO with its inner trim, and every step after the first ramps the tuning over 50 ns and holds it for 100 ns. The model's edge is the last locked step of a staircase whose steps are 0.005 of the coupling rate near the edge, and it is the same in both senses. The coupling rate is the extracted core's end detuning over sin(phase) at small detuning: the phase bench's own figure in coarse mode and the core staircase's first step in fine mode. results/sweep_phase.csv holds the phase curves (36 model points a sense and the core's steps) and results/sweep_lock.csv the edges, each with its command and commit (c05c15b).
+The sweep run (`make sweep`, outside CI) steers the Van der Pol model (model/ewa_array.va) from zero end detuning to past its lock edge in both senses, at every corner and in both ranges, with its parameters taken from that corner's and range's own block simulations of the extracted core. Beside it, one staircase of the extracted core a corner and range runs on the same tuning voltages and stops after its first unlocked step. Both are steered at the phase bench's 2.400 GHz LO with its inner trim, and every step after the first ramps the tuning over 50 ns and holds it for 100 ns. The model's edge is the last locked step of a staircase whose steps are 0.005 of the coupling rate near the edge, and it is the same in both senses. The coupling rate is the extracted core's end detuning over sin(phase) at small detuning: the phase bench's own figure in coarse mode and the core staircase's first step in fine mode. results/sweep_phase.csv holds the phase curves (36 model points a sense and the core's steps) and results/sweep_lock.csv the edges, each with its command and commit (ee931ba).
 
 | corner | range | coupling rate, extracted core | lock edge, model | edge over coupling rate | extracted core, last locked / first unlocked step | largest phase difference, extracted core against model |
 |---|---|---|---|---|---|---|
-| tt | coarse | 29.90 MHz | ±22.87 MHz | 0.765 | 22.18 / 23.56 MHz | 4.45 deg |
-| tt | fine | 76.19 MHz | ±47.24 MHz | 0.620 | 48.65 / 51.96 MHz | 3.32 deg |
-| slow | coarse | 28.17 MHz | ±21.84 MHz | 0.775 | 21.18 / 22.49 MHz | 6.11 deg |
-| slow | fine | 71.67 MHz | ±45.50 MHz | 0.635 | 46.87 / 50.05 MHz | 4.94 deg |
-| fast | coarse | 32.98 MHz | ±24.24 MHz | 0.735 | 23.51 / 24.97 MHz | 4.12 deg |
-| fast | fine | 83.63 MHz | ±49.79 MHz | 0.595 | 51.29 / 54.77 MHz | 4.28 deg |
+| tt | coarse | 29.83 MHz | ±22.97 MHz | 0.770 | 22.28 / 23.66 MHz | 4.53 deg |
+| tt | fine | 76.06 MHz | ±48.18 MHz | 0.633 | 49.63 / 53.00 MHz | 3.19 deg |
+| slow | coarse | 28.74 MHz | ±21.99 MHz | 0.765 | 22.65 / 24.19 MHz | 8.53 deg |
+| slow | fine | 72.97 MHz | ±45.56 MHz | 0.624 | 46.93 / 50.11 MHz | 5.89 deg |
+| fast | coarse | 32.95 MHz | ±24.55 MHz | 0.745 | 23.81 / 25.29 MHz | 2.97 deg |
+| fast | fine | 83.58 MHz | ±50.91 MHz | 0.609 | 52.44 / 56.00 MHz | 3.66 deg |
 
-In coarse mode the core loses lock between 0.97 and 1.03 times the model's edge at every corner. In fine mode it holds a little further, to between 1.03 and 1.10 times. The phase difference grows towards the edge. Up to 0.9 of the model's edge it is at most 4.39 deg (slow, coarse), and the largest, 6.11 deg, is at 0.97 of it, where the model's middle phase runs ahead of the outer two (61.3 deg against 54.9 and 56.1 deg) and the core's stays close to them (55.2 deg against 52.8 and 52.5 deg). We ramp the steps because 1 ns steps threw the model out of lock about 5% below this edge (tt, coarse).
+In coarse mode the core loses lock between 0.97 and 1.03 times the model's edge at tt and fast, and holds a little further at slow, to between 1.03 and 1.10 times, as it does in fine mode at every corner. The phase difference grows towards the edge. Up to 0.9 of the model's edge it is at most 5.97 deg (slow, coarse), and the largest, 8.53 deg, is at 0.97 of it, where the model's middle phase runs ahead of the outer two (61.7 deg against 55.2 and 56.8 deg) and the core's stays close to them (53.2 deg against 51.4 and 51.1 deg). The specification holds the model to 5 degrees at tt only, where the largest difference here is 4.53 deg. We ramp the steps because 1 ns steps threw the model out of lock about 5% below this edge (tt, coarse).
 
-doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit 614e81d). It predates the Miller capacitors on the power-up sinks, with which the taps now settle when hold falls, at 47 / 60 / 42 ns (design review, row 30); it has not been redrawn.
+doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns supply ramp at the three corners, on the extracted core (`python3 benches/plot_bias_startup.py`, commit ee931ba). The varactor gate taps vbg1 and vbg2 are not drawn. With the Miller capacitors on the power-up sinks they settle when hold falls, at 47 / 60 / 42 ns (design review, rows 11 and 30).
 
 ![bias start-up](doc/bias_startup.png)
 
-(a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.40 to 3.06 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
+(a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.39 to 3.04 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band: those runs stop with no value. Its figures show the circuit without its layout, not a design point; the extracted core is the one judged.
 
-(d) The power-up sinks on vbg1 and vbg2 got a 0.1 pF Miller capacitor each in commit 837022d, because they had no phase margin before (doc/design_review.rst, row 30). These figures are from `signoff sim signoff/eiswave.toml array bias_sink` of that commit, with and without `--schematic`. The same runs of commit 53b1a0f, without the capacitors, locked in 100 / 105 / 95 ns on the extracted core and 90 / 65 ns on the schematic, and gave the other array figures to the digits shown.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met at every corner, model_agreement included. signoff/pending holds two rows, each with three recorded attempts: the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row (doc/crossings.md), and the stretch span (results/span_attempts.csv). The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 (doc/design_review.rst, row 31).
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met at every corner, model_agreement included. signoff/pending holds three rows, each with three recorded attempts: the start-up margin at the hot crossings of the specification's ranges, which 120 uA tail references meet but which are not adopted yet because they move every steering figure (doc/crossings.md); the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row; and the stretch span (results/span_attempts.csv).
+Last CI run. `.ci/run` on a clean clone of commit ee931ba with an empty HOME ended in SIGNOFF PASS for ewa_core and for eiswave, with the figures of the table above, the same to the last digit as in the same run of commit ecc567e. It took 42.6 minutes of wall time on 8 cores, so the 30-minute aim of the CI is not met on this machine. The phase bench sets it. The layout build and the sign-off command's own checks take the first 4 minutes and the three calibrations the next 7, while five tt mismatch samples wait for theirs; the five samples that start when the nominal runs end take another 11 to 16 minutes, and most other benches run in the last 11 (table below). Eight copies of one whole-array transient side by side each took 1.67 times the CPU time of one alone, so eight busy cores give less than five cores' worth of ngspice here. The same run took 37.8 minutes for commit 1b21fb3 and 45.3 minutes for commit ecc567e, whose nominal runs stepped two staircases at a time on 10 cores (doc/failures.md, Benches). LAST_C3
 
-Last CI run. `.ci/run` on a clean clone of commit d7bfbf6 with an empty HOME took 38.8 minutes of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF FAIL for eiswave: every row had its figure and was met (model_agreement 4.807 degrees, model_array_noise 6.227 dB, span 55.12 / 53.47 / 53.07 degrees, spread 1.84 / 2.19 / 1.91 degrees, lock 90 / 95 / 90 ns, power 43.38 mW, sink margins 71.6 / 75.6 / 69.3 and 54.4 / 59.3 / 50.5 degrees, both circuit faults caught), but five of the ten mismatch samples of the phase bench ran past its 25-minute time-out. The same staircases ran about 2.8 times longer than in `make signoff` of commit 0ecc226 (the first staircase of sample 1 took 5.7 minutes against 2.0) with the same number of processes, and a 60 ns transient of the whole array took 23 CPU seconds with and without the sink capacitors, so the machine was slower and the capacitors are not the cause. Commit 8c54be5 raises the phase bench's time-out to 45 minutes; it has not had a clean-clone run yet, and the 30-minute aim of the CI is not met on that machine.
-
-Runs. Extracted core and the benches without a core: `make signoff` of commit 0ecc226 (both configurations; SIGNOFF PASS for ewa_core, and for eiswave every row met but model_agreement, with two pending rows then due for removal, which later commits removed), and again `.ci/run` on a clean clone of commit f97d609, which gave the same figures but for tuning_low at slow, 2.2757 against 2.2758 GHz. Schematic: `signoff sim signoff/eiswave.toml phase range array tuning bias_startup --schematic --out build/schematic` of commit 7c1210f. The phase bench's code changed between the two commits only in running its four staircases side by side; a tt run with two samples at 7c1210f gave the same figures to the last digit. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge; the inner input is trimmed for each LO at about 42 degrees, once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.5 dBc/Hz, FM of the 300 ohm tuning source -122.9, of the varactor gate feeds -119.3 and of the gate bias -123.1, at a peak in-band Kvco of 0.415 GHz/V.
+Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit ecc567e with an empty HOME (SIGNOFF PASS for both configurations). Schematic: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, and the inner input is trimmed for each LO at 0.69 of it (46 to 48 degrees), once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
 
 ## The drawn core
 
@@ -81,12 +79,12 @@ layout/ewa_core.tcl draws ewa_core in Magic from the kit's device generators: on
 | figure | value | source |
 |---|---|---|
 | size | 1050.6 x 123.5 um, 0.130 mm2 (goal at most 0.15 mm2) | layout script |
-| DRC | clean in the kit's KLayout deck and in Magic's full rules | `signoff run signoff/ewa_core.toml`, commit 0ecc226 |
+| DRC | clean in the kit's KLayout deck and in Magic's full rules | `signoff run signoff/ewa_core.toml` in `.ci/run` of commit ecc567e |
 | LVS | matched against cells/ewa_core.sp | same run |
-| core tuning ends | 2.238 / 2.276 / 2.244 GHz at the supply, 2.698 / 2.657 / 2.732 GHz at 0 V (tt / slow / fast) | same run, extracted core |
+| core tuning ends | 2.229 / 2.266 / 2.234 GHz at the supply, 2.682 / 2.642 / 2.714 GHz at 0 V (tt / slow / fast) | same run, extracted core |
 | planted layout fault | an end dummy drawn without its mirror, caught by LVS | same run |
 
-The drawing adds about 0.4 pF to each tank node (Magic's extraction in make layout, as read into cells/ewa_vco_wiring.sp), more than the plan's budget of 0.35 pF of fixed capacitance for pair, buffer, couplers, dummies and wiring together, so the fixed tank MIMs are 13 x 13 um instead of 20 x 20 um. doc/ewa_core.png is the drawn core, made by layout/plot.py (`make plot`, with KLayout's Python module) from the GDS of commit 7c1210f, which later commits leave unchanged.
+The drawing adds about 0.4 pF to each tank node (Magic's extraction in make layout, as read into cells/ewa_vco_wiring.sp), more than the plan's budget of 0.35 pF of fixed capacitance for pair, buffer, couplers, dummies and wiring together, so the fixed tank MIMs are 13 x 13 um instead of 20 x 20 um. doc/ewa_core.png is the drawn core, made by layout/plot.py (`make plot`, with KLayout's Python module) from the GDS of commit ecc567e, whose cross-coupled pairs have 9 um fingers (72/0.15 in all).
 
 ![drawn core](doc/ewa_core.png)
 
@@ -98,17 +96,17 @@ The model bench takes every parameter from runs of the extracted core at the sam
 
 | parameter | block run | tt value |
 |---|---|---|
-| a, b | tank-port current against differential voltage (all four tanks alike, 400 ns ramps up and down), fitted over one cycle at the amplitude where the pair cancels G | 5.08 mS, 6.86 mS/V^2 (amplitude 0.648 V) |
-| G | AC admittance of the loaded tanks at resonance, less the pair's slope at 0 V | 2.92 mS |
+| a, b | tank-port current against differential voltage (all four tanks alike, 400 ns ramps up and down), fitted over one cycle at the amplitude where the pair cancels G | 5.21 mS, 7.19 mS/V^2 (amplitude 0.651 V) |
+| G | AC admittance of the loaded tanks at resonance, less the pair's slope at 0 V | 2.93 mS |
 | L | AC admittance of one ewa_inductor alone, as a parallel inductance at resonance | 3.02 nH |
-| C(vt) | the phase bench's tuning search of the whole array (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.357 V |
-| beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.09 mA/V^2, 1.542 V, 40.6 mV |
+| C(vt) | the phase bench's tuning search of the whole array (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.328 V |
+| beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.08 mA/V^2, 1.541 V, 40.6 mV |
 
 The model bench steers the extracted core and the model with exactly the same tuning voltages, on the phase bench's staircase of end detuning at 2.400 GHz (both senses, the phase bench's calibration and inner trim at tt; in a whole sign-off run the core's two staircases are the phase bench's own, which ran on exactly these voltages), and prints the largest difference of any adjacent phase over the steps on which the core is locked. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure (design review, row 29).
 
-The model noise bench runs the model alone at 1.25 V of tuning (2.44 GHz at tt) with a noise current across every tank, sized from .noise of the extracted core at its operating point: 15.9 pA/rtHz at a tank port. ngspice's trnoise sources cannot be seeded, so the sources are trrandom Gaussian steps with a fixed seed, each held for 20 ps, whose sigma gives the same density at the carrier. The phases come from zero crossings and their spectra from Welch's method. One VCO is the same model with the couplers taken out. In its run the single model VCO reads -116.6 dBc/Hz at 1 MHz and each output of the locked array -122.8 dBc/Hz, 6.2 dB lower, close to the 6.0 dB of four equal oscillators.
+The model noise bench runs the model alone at 1.25 V of tuning (2.44 GHz at tt) with a noise current across every tank, sized from .noise of the extracted core at its operating point: 16.3 pA/rtHz at a tank port. ngspice's trnoise sources cannot be seeded, so the sources are trrandom Gaussian steps with a fixed seed, each held for 20 ps, whose sigma gives the same density at the carrier. The phases come from zero crossings and their spectra from Welch's method. One VCO is the same model with the couplers taken out. In its run the single model VCO reads -117.2 dBc/Hz at 1 MHz and each output of the locked array -125.1 dBc/Hz, 7.9 dB lower. That is more than the 6.0 dB of four equal oscillators, because one record of each is short: the four VCOs run alone read -126.0 to -121.3 dBc/Hz at 2 MHz with their fixed seeds. An earlier design with a 56 um pair read 6.2 dB.
 
-(b) Model bench: `signoff sim signoff/eiswave.toml model --corner tt` of commit 27ce430. Model noise bench: `signoff sim signoff/eiswave.toml model_noise --corner tt` of commit bb6b7fa.
+(b) Model bench and model noise bench: their runs in `.ci/run` on a clean clone of commit ecc567e.
 
 ## Planted faults
 
@@ -130,7 +128,7 @@ The inductor fault moves the model's parameters: on the patched netlist the mode
 | iref | input | 50 uA reference current into a diode-connected nfet |
 | vtune1, vtune4 | input | tuning of VCO 1 and VCO 4, 0 V to vdd |
 | vtune_in | input | tuning of VCO 2 and VCO 3, fixed per corner and LO while steering |
-| range | input | low for coarse steering, high for fine | 2.7 |
+| range | input | low for coarse steering, high for fine |
 | out1p, out1n ... out4p, out4n | output | buffered outputs, each side loaded by 150 fF |
 
 A phase is positive when output k leads output k + 1. Positive end detuning (vtune1 lower, vtune4 higher) raises VCO 1, lowers VCO 4 and gives positive phases.
@@ -162,20 +160,20 @@ CPU time of one run of each bench at one corner, measured with time(1) around `s
 
 | bench | corner | CPU minutes | runs in a sign-off | wall minutes a run in the last clean CI run (tt / slow / fast) |
 |---|---|---|---|---|
-| phase | tt with two mismatch samples | 31.7 (c) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples | 18.0 / 20.0 / 19.5 (nominal, four processes each); samples 6 to 10 9.8 to 13.5; samples 1 to 5 stopped at the 25-minute time-out |
-| array | tt | 5.8 (c) | 3 | 4.0 / 3.8 / 3.6 |
-| range | tt | 3.5 (c) | 1 | 2.7 |
-| tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml | 0.6 / 0.6 / 0.5 |
+| phase | tt with two mismatch samples | 31.7 (c) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples | 20.5 / 20.4 / 18.7 (nominal, four processes each, 7 of it the calibration); samples 1 to 5 26.6 to 28.8, of which 7 waiting for the calibration; samples 6 to 10 10.9 to 16.0 |
+| array | tt | 5.8 (c) | 3 | 5.3 / 5.0 / 4.9 |
+| range | tt | 3.5 (c) | 1 | 3.3 |
+| tuning | tt | 3.2 (c) | 3 here and 3 in ewa_core.toml | 0.8 / 0.9 / 0.7 |
 | bias_startup | tt | 2.4 (c); about 10 s of it in a whole run | 3 | 0.1 / 0.1 / 0.2 |
-| bias_sink | tt | 4.7 (c); about 50 s of it in a whole run | 3 | 0.7 / 0.7 / 0.8 |
-| phase_noise | slow, 85 C | 2.3 | 1 | 3.2 |
-| startup | slow | 0.7 | 1 | 0.6 |
+| bias_sink | tt | 4.7 (c); about 50 s of it in a whole run | 3 | 0.9 / 0.8 / 0.8 |
+| phase_noise | slow, 85 C | 2.3 | 1 | 3.7 |
+| startup | slow | 0.7 | 1 | 0.8 |
 | replica | tt | 0.06 | 3 | under 0.1 |
-| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (c) alone | 1 | 0.4 |
-| model_noise | tt | 1.1 | 1 | 1.1 |
+| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (c) alone | 1 | 0.5 |
+| model_noise | tt | 1.1 | 1 | 1.2 |
 | sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI | not in CI |
 
-The last column is the wall time of each run of `.ci/run` on a clean clone of commit d7bfbf6, from its run folders, with every run sharing the 8 cores; signoff does not report CPU time a run. The CPU figures are from commit 7c1210f, but phase and tuning from commit e5be0a8, bias_sink and the model benches from this change's own runs, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
+The last column is the wall time of each run of `.ci/run` on a clean clone of commit ee931ba, from its run folders, with every run sharing the 8 cores; signoff does not report CPU time a run. The whole run took 287 CPU minutes by time(1). The CPU figures are from commit 7c1210f, but phase and tuning from commit e5be0a8, bias_sink and the model benches from this change's own runs, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. `.ci/run` on a clean clone of commit 3214ac0, with an empty HOME, took 1558 s (26.0 minutes; 1586 s for commit f97d609) of wall time on 8 cores and ended in SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, whose one open row, model_agreement, is on the pending list. The same run of commit 9624680, whose mismatch samples also ran their staircases side by side, took 34.6 minutes (doc/failures.md, Benches).
 
 ## Layout of the repository
 

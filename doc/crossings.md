@@ -14,33 +14,33 @@ crossings/crossings.toml includes the sign-off configuration and adds the two pa
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1 --out build/crossings/CASE_BENCH
 
-by `make crossings` (crossings/run.py) at commit 7c1210f, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. The run took 24 minutes of wall time and 47 CPU minutes, two benches at a time.
+by `make crossings` (crossings/run.py) at commit 3771b47, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. The run of commit 7c1210f took 24 minutes of wall time and 47 CPU minutes, two benches at a time.
 
 ## Results
 
 | case | startup margin (at least 2) | startup swing (at least 0.4 V) | replica phase margin (at least 45 deg) | tuning at the supply (at most 2.30 GHz) | tuning at 0 V (at least 2.60 GHz) | lock time (at most 150 ns) | output swing (at least 0.4 V) | power (at most 60 mW) |
 |---|---|---|---|---|---|---|---|---|
-| slow_hot | **1.953** | 0.448 V | 73.1 deg | 2.203 GHz | 2.672 GHz | 110 ns | 0.431 V | 37.1 mW |
-| fast_cold | 2.986 | 0.540 V | 70.3 deg | 2.290 GHz | 2.725 GHz | 85 ns | 0.504 V | 50.5 mW |
-| fast_hot_low | **1.934** | 0.472 V | 79.6 deg | 2.264 GHz | 2.715 GHz | 100 ns | 0.436 V | 38.6 mW |
-| ss_passives_low | 2.517 | 0.505 V | 73.4 deg | **2.374 GHz** | 2.751 GHz | 80 ns | 0.446 V | 37.9 mW |
-| ff_passives_high | **1.873** | 0.464 V | 71.4 deg | 2.150 GHz | 2.639 GHz | 100 ns | 0.470 V | 48.9 mW |
+| slow_hot | 2.185 | 0.453 V | 73.1 deg | 2.194 GHz | 2.657 GHz | 100 ns | 0.439 V | 37.2 mW |
+| fast_cold | 3.302 | 0.541 V | 70.3 deg | 2.280 GHz | 2.708 GHz | 80 ns | 0.509 V | 50.6 mW |
+| fast_hot_low | 2.132 | 0.476 V | 79.6 deg | 2.254 GHz | 2.697 GHz | 95 ns | 0.444 V | 38.7 mW |
+| ss_passives_low | 2.813 | 0.508 V | 73.4 deg | **2.363 GHz** | 2.734 GHz | 80 ns | 0.452 V | 37.9 mW |
+| ff_passives_high | 2.069 | 0.468 V | 71.4 deg | 2.141 GHz | 2.622 GHz | 90 ns | 0.474 V | 48.9 mW |
 
-Figures in bold miss the limit of the specification's row of the same name; those rows are judged at the specification's own corners, where all are met (README). Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget.
+Figures in bold miss the limit of the specification's row of the same name; those rows are judged at the specification's own corners, where all are met (README). Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget. At ff with passives high 2.44 GHz lies below 0.9 V of common tuning since the pair was widened, and the array bench then searches down to 0.5 V (doc/failures.md, Benches).
 
 ## What misses, and what is done about it
 
-**Start-up margin at 85 C.** Heat lowers the pair's gm and the tank's Rp together, so the margin at the bottom of the tuning range falls to 1.87 to 1.95 at the three hot crossings, against 2.48 at the slow corner, which is cold. The VCO still starts and swings 0.45 to 0.47 V in the startup bench's transient. Three attempts are recorded below. The first, more tail current from ewa_bias, meets the row at all three crossings and keeps every short bench at the three corners, but it raises the tank swing by about a fifth, which moves the coupling and every steering figure. It is therefore not in cells/ until a whole sign-off has been run with it, and the row stays in signoff/pending as crossing_startup_margin.
+**Start-up margin at 85 C.** Heat lowers the pair's gm and the tank's Rp together, so with the 56/0.15 pair the margin at the bottom of the tuning range fell to 1.87 to 1.95 at the three hot crossings (commit 7c1210f), against 2.48 at the slow corner, which is cold. Three attempts are recorded below. The first, more tail current from ewa_bias, met the crossings but missed model_agreement in a whole sign-off. The second, a 72/0.15 pair, is now in cells/ and in the drawn core, and the row is met at every crossing (table above).
 
-**Bottom of the band at slow transistors with low passives.** Low capacitors raise the whole band by about 4.5% at slow transistors, so the tuning input at the supply gives 2.374 GHz against at most 2.30. Covering both passives-against-transistors crossings needs a ratio of 2.60 / 2.30 = 1.130 from the bottom at ss with passives low to the top at ff with passives high (2.639 GHz), against 1.111 now: about 3.5% more capacitance ratio, which raises Kvco and the FM noise with it. Two of the three attempts below reach the bottom, and both then miss the phase-noise row at slow, 85 C through the higher Kvco, so the row stays in signoff/pending as crossing_tuning_low.
+**Bottom of the band at slow transistors with low passives.** Low capacitors raise the whole band by about 4.5% at slow transistors, so the tuning input at the supply gives 2.363 GHz against at most 2.30 (2.374 GHz with the 56/0.15 pair). Covering both passives-against-transistors crossings needs a ratio of 2.60 / 2.30 = 1.130 from the bottom at ss with passives low to the top at ff with passives high (2.622 GHz), against 1.110 now: about 4% more capacitance ratio, which raises Kvco and the FM noise with it. Two of the three attempts below reach the bottom, and both then miss the phase-noise row at slow, 85 C through the higher Kvco, so the row stays in signoff/pending as crossing_tuning_low.
 
 No crossing is kept as a row of the project's configuration: those that are met need no guard beyond the specification's corners, and a new corner would run every row without a corner list, the phase bench among them.
 
 ## Attempts at the two misses
 
-Each attempt is a change to cells/ on a copy of commit 9697257 with the drawn core of build/layout. It was run with the bench that found the miss, at the crossings where the miss was found, with the same command that crossings/run.py uses (`signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1`). An attempt that met its miss was then run with the short benches at tt, slow and fast (`signoff sim signoff/eiswave.toml BENCH --corner C --samples 0 -j 1`), and so was an unchanged copy of the same commit, so each comparison below comes from one version of the tools and the kit. The two that need no redrawn core, S1 and T2, also ran the array bench at tt, and S1 the phase bench at tt. Every run used one ngspice thread, and the phase bench ran its four staircases three at a time instead of four, which changes only how they share the cores. None of the changes is in cells/.
+Each attempt is a change to cells/ on a copy of commit 9697257 with the drawn core of build/layout. It was run with the bench that found the miss, at the crossings where the miss was found, with the same command that crossings/run.py uses (`signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1`). An attempt that met its miss was then run with the short benches at tt, slow and fast (`signoff sim signoff/eiswave.toml BENCH --corner C --samples 0 -j 1`), and so was an unchanged copy of the same commit, so each comparison below comes from one version of the tools and the kit. The two that need no redrawn core, S1 and T2, also ran the array bench at tt, and S1 the phase bench at tt. Every run used one ngspice thread, and the phase bench ran its four staircases three at a time instead of four, which changes only how they share the cores. S2 was later adopted (below); the others are not in cells/.
 
-ewa_bias is a schematic block outside the drawn core, so an attempt there is simulated just as it would be signed off, with the extracted core wherever the bench holds one. A change inside ewa_vco needs layout/ewa_core.tcl redrawn and the core extracted again, which is too large a step now, so those attempts were run on the schematic VCO only. The startup and phase_noise benches always simulate the schematic VCO with ewa_vco_wiring, so their figures compare directly. The tuning and bias_startup benches were then run with `--schematic`. That core lacks the 0.4 pF that the drawing adds to each tank and tunes about 250 MHz high (README, note a), so only its shift against the unchanged schematic core means anything.
+ewa_bias is a schematic block outside the drawn core, so an attempt there is simulated just as it would be signed off, with the extracted core wherever the bench holds one. A change inside ewa_vco needs layout/ewa_core.tcl redrawn and the core extracted again, so those attempts were first run on the schematic VCO only. The startup and phase_noise benches always simulate the schematic VCO with ewa_vco_wiring, so their figures compare directly. The tuning and bias_startup benches were then run with `--schematic`. That core lacks the 0.4 pF that the drawing adds to each tank and tunes about 250 MHz high (README, note a), so only its shift against the unchanged schematic core means anything.
 
 ### Start-up margin
 
@@ -72,6 +72,8 @@ The phase_noise bench runs at 85 C at every corner, as its row asks, and that ro
 S1 meets its miss at all three crossings and keeps every row that was run at the three corners. It costs 4.5 mW at tt and raises the array's smallest output swing at tt from 0.466 to 0.556 V, and with it the current that the couplers see, so the phase span, spread, fine slope and lock time of a whole sign-off will all move. The phase bench at tt shows the first of these. The coarse span falls from 55.16 to 52.77 degrees and the spread from 1.84 to 1.61 degrees, which takes the stretch row of 60 degrees further out of reach. The bias start-up at slow moves from 29.49 to 29.88 ns against at most 30, because eight more units hang on vpg. The larger swing also lifts the peak on bank A's gate oxide, which ewa_vco puts near 2.15 V at fast. That peak was not measured here.
 
 S2 and S3 meet the miss on the schematic VCO and leave the bias block alone. S2 adds drain and gate capacitance to the tank, which lowers the top of the band by 20 MHz at slow on the schematic core. The extracted core has 57 MHz to spare there and 38 MHz at ff with passives high, and the redrawn pair would add its own wiring. S3 has the most margin, but the lvt pair lifts the Leeson term by 1 to 2 dB, which leaves -113.46 dBc/Hz at slow, 85 C against at most -112.
+
+S1 was then run in a whole sign-off (`.ci/run` on a clean clone of commit 1b21fb3). Every row was met but model_agreement, which read 5.809 degrees against at most 5: with the larger swing the model's middle phase runs further ahead of the core's (doc/failures.md, Tried and taken back). S2 was adopted in its place. The pair of layout/ewa_core.tcl has 9 um fingers instead of 7 um in the same cell outline, the core is DRC and LVS clean, and the extraction adds about 3 fF to each tank node, which ewa_vco_wiring now carries. In the whole sign-off with it (`.ci/run` on a clean clone of commit ecc567e) every row is met, with the top of the band at slow at 2.642 GHz, the start-up margin at slow at 2.77 and the phase noise at slow, 85 C at -114.05 dBc/Hz.
 
 ### Bottom of the band
 

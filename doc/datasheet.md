@@ -53,7 +53,7 @@ Every row of the electrical characteristics is judged at these three corners, or
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 85 C | low |
 
-The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. Two figures miss there, and they are listed under open items.
+The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. One figure misses there, and it is listed under open items.
 
 ## Electrical characteristics
 
@@ -61,37 +61,37 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 
 | figure | condition | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| adjacent-output phase span (phase_span) | coarse, ends detuned in opposite senses, worse of the 2.400 and 2.4835 GHz LOs | 53.07 deg | 55.16 deg | 55.16 deg | at least 45 deg | extracted | S |
-| phase span at typical (phase_span_typical) | the same, tt only | | 55.16 deg | | at least 45 deg | extracted | S |
-| phase spread (phase_spread) | coarse, span up to 45 deg, inner input fixed per corner and LO, no per-element trim | 1.84 deg | 1.84 deg | 2.19 deg | at most 5 deg | extracted | S |
-| phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim | 3.82 deg | | 5.99 deg | at most 8 deg | extracted | S |
+| adjacent-output phase span (phase_span) | coarse, ends detuned in opposite senses, worse of the 2.400 and 2.4835 GHz LOs | 52.77 deg | 54.47 deg | 57.50 deg | at least 45 deg | extracted | S |
+| phase span at typical (phase_span_typical) | the same, tt only | | 54.47 deg | | at least 45 deg | extracted | S |
+| phase spread (phase_spread) | coarse, span up to 45 deg, inner input fixed per corner and LO, no per-element trim | 1.66 deg | 1.66 deg | 2.61 deg | at most 5 deg | extracted | S |
+| phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim | 3.69 deg | | 6.61 deg | at most 8 deg | extracted | S |
 | fine over coarse slope (fine_slope_ratio) | tt, degrees per MHz of end detuning near zero phase | | 0.394 | | at most 0.5 | extracted | S |
-| lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 90 ns | 90 ns | 95 ns | at most 150 ns | extracted | K |
-| power-up sink loops, worst phase margin (bias_sink_margin_vbg1, _vbg2, the project's own rows) | hold high, 30 uA to 3 mA of sink current | 50.5 deg | 54.4 deg (vbg2) | 75.6 deg | at least 45 deg | schematic bias block on the extracted core | K |
-| output swing (output_swing) | smallest of the four, peak differential, locked as for the lock time | 0.455 V | 0.466 V | 0.466 V | at least 0.4 V | extracted | S |
-| free-running frequency, tuning at the supply (tuning_low) | all tuning inputs at vdd, couplers off, highest of the four VCOs | 2.238 GHz | 2.238 GHz | 2.276 GHz | at most 2.30 GHz | extracted | S |
-| free-running frequency, tuning at 0 V (tuning_high) | all tuning inputs at 0 V, couplers off, lowest of the four VCOs | 2.657 GHz | 2.698 GHz | 2.732 GHz | at least 2.60 GHz | extracted | S |
-| start-up margin gm Rp / 2 (startup_margin) | slow, loaded tank, worst over the tuning range | 2.48 | | | at least 2 | schematic VCO | S |
-| single-VCO swing in transient (startup_transient) | slow, peak differential on 150 fF | 0.486 V | | | at least 0.4 V | schematic VCO | S |
+| lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 90 ns | 90 ns | 95 ns | at most 150 ns | extracted | S |
+| power-up sink loops, worst phase margin (bias_sink_margin_vbg1, _vbg2, the project's own rows) | hold high, 30 uA to 3 mA of sink current | 50.5 deg | 54.4 deg (vbg2) | 75.6 deg | at least 45 deg | schematic bias block on the extracted core | S |
+| output swing (output_swing) | smallest of the four, peak differential, locked as for the lock time | 0.458 V | 0.472 V | 0.472 V | at least 0.4 V | extracted | S |
+| free-running frequency, tuning at the supply (tuning_low) | all tuning inputs at vdd, couplers off, highest of the four VCOs | 2.229 GHz | 2.229 GHz | 2.266 GHz | at most 2.30 GHz | extracted | S |
+| free-running frequency, tuning at 0 V (tuning_high) | all tuning inputs at 0 V, couplers off, lowest of the four VCOs | 2.642 GHz | 2.682 GHz | 2.714 GHz | at least 2.60 GHz | extracted | S |
+| start-up margin gm Rp / 2 (startup_margin) | slow, loaded tank, worst over the tuning range | 2.77 | | | at least 2 | schematic VCO | S |
+| single-VCO swing in transient (startup_transient) | slow, peak differential on 150 fF | 0.489 V | | | at least 0.4 V | schematic VCO | S |
 | replica loop phase margin (replica_stability) | worse of coarse and fine | 62.2 deg | 72.5 deg | 78.0 deg | at least 45 deg | schematic replica | S |
-| phase noise at 1 MHz (phase_noise) | one VCO, slow corner at 85 C, worst over the receiver band, estimate | | | -114.0 dBc/Hz | at most -112 dBc/Hz | schematic VCO | S, N |
-| total power (power) | whole circuit locked as for the lock time, judged at tt | 36.9 mW | 43.4 mW | 50.3 mW | at most 60 mW | extracted | S |
+| phase noise at 1 MHz (phase_noise) | one VCO, slow corner at 85 C, worst over the receiver band, estimate | | | -114.05 dBc/Hz | at most -112 dBc/Hz | schematic VCO | S, N |
+| total power (power) | whole circuit locked as for the lock time, judged at tt | 37.0 mW | 43.4 mW | 50.4 mW | at most 60 mW | extracted | S |
 | bias start-up (bias_startup_time, the project's own row) | bias outputs and vcg within 2% of final, from the start of a 10 ns supply ramp | 24.8 ns | 24.8 ns | 29.5 ns | at most 30 ns | extracted | S |
-| model against extracted core (model_agreement) | tt, coarse, 2.400 GHz, both senses, largest adjacent-phase difference over the core's locked steps | | 4.82 deg | | at most 5 deg | model against extracted | M |
-| wide coarse span (phase_span_wide, stretch) | tt | | 55.16 deg | | at least 60 deg, missed | extracted | S |
-| array phase noise below one VCO (model_array_noise, stretch) | tt, 2 to 6 MHz, noise sized from .noise of the extracted core | | 6.2 dB | | at least 5 dB | model | MN |
+| model against extracted core (model_agreement) | tt, coarse, 2.400 GHz, both senses, largest adjacent-phase difference over the core's locked steps | | 4.62 deg | | at most 5 deg | model against extracted | S |
+| wide coarse span (phase_span_wide, stretch) | tt | | 54.47 deg | | at least 60 deg, missed | extracted | S |
+| array phase noise below one VCO (model_array_noise, stretch) | tt, 2 to 6 MHz, noise sized from .noise of the extracted core | | 7.9 dB | | at least 5 dB | model | S |
 
 The power row is judged at tt only. Its min and max are the slow and fast values that the same testbench prints.
 
 ## Tuning
 
-All three tuning inputs together move the locked array from 2.23 to 2.27 GHz at the supply up to 2.65 to 2.72 GHz at 0 V, depending on the corner. The receiver band lies near 1.1 to 1.4 V at every corner, where the C-V of the three staggered varactor sub-banks is steepest. The dashed and dotted curves are the free-running end and inner VCOs with the couplers held off, which is how the tuning rows are judged. The solid curve is the whole array, locked in the coarse range with every input at the same voltage. It runs 5 to 14 MHz below the mean of the free-running VCOs, and 7 to 10 MHz below in the receiver band, because the conducting couplers load every tank.
+All three tuning inputs together move the locked array from 2.22 to 2.26 GHz at the supply up to 2.64 to 2.70 GHz at 0 V, depending on the corner. The receiver band lies near 1.05 to 1.35 V at every corner, where the C-V of the three staggered varactor sub-banks is steepest. The dashed and dotted curves are the free-running end and inner VCOs with the couplers held off, which is how the tuning rows are judged. The solid curve is the whole array, locked in the coarse range with every input at the same voltage. It runs 5 to 13 MHz below the mean of the free-running VCOs, and 8 to 9 MHz below in the receiver band, because the conducting couplers load every tank.
 
 ![tuning curves](tuning_curves.png)
 
 Tuning curves of the extracted core at the three corners (results/tuning_curves.csv, run T). The grey band is the receiver band, and the two lines are the limits of tuning_low and tuning_high at the ends of the range.
 
-The steepest 0.1 V chord of the locked curve in the receiver band is 0.401 GHz/V at tt, 0.410 GHz/V at slow and 0.378 GHz/V at fast. With the couplers off, the four VCOs of the drawn core lie within 9 MHz of each other at every corner and tuning voltage. The inner trim below takes up the part of that offset which the chain still sees once it is locked.
+The steepest 0.1 V chord of the locked curve in the receiver band is 0.395 GHz/V at tt, 0.405 GHz/V at slow and 0.372 GHz/V at fast. With the couplers off, the four VCOs of the drawn core lie within 8 MHz of each other at every corner and tuning voltage. The inner trim below takes up the part of that offset which the chain still sees once it is locked.
 
 ## Setting the phase
 
@@ -106,26 +106,26 @@ where the end detuning is the frequency by which VCO 1 is raised and VCO 4 is lo
 3. Put vtune1 at the voltage that gives LO + d on the same curve, and vtune4 at the voltage that gives LO - d. The ends must be detuned by equal frequencies, not equal voltages, because the C-V bends and a common shift of the two ends looks to the chain like an inner offset.
 4. Leave 100 ns or more after a change before the phase is used. The slowest mode of the chain decays with about 12 ns a neper, slower near the lock edge.
 
-The constants below were measured by the phase testbench on the extracted core in run S. The coupling rate comes from a 10 mV end-detuning probe at the 2.400 GHz LO, and the trim is the inner offset that makes phi12 and phi34 agree at about 42 degrees. Kvco is given as a magnitude.
+The constants below were measured by the phase testbench on the extracted core in run S. The coupling rate of each LO comes from a 10 mV end-detuning probe at that LO, and the trim is the inner offset that makes phi12 and phi34 agree at 0.69 of the coupling rate, 46 to 48 degrees. Kvco is given as a magnitude.
 
-| corner | coupling rate k, coarse | LO | common tuning v0 | Kvco at the LO | inner trim |
+| corner | LO | coupling rate k, coarse | common tuning v0 | Kvco at the LO | inner trim |
 |---|---|---|---|---|---|
-| tt | 29.90 MHz | 2.400 GHz | 1.357 V | 0.400 GHz/V | +1.34 mV |
-| tt | | 2.4835 GHz | 1.105 V | 0.277 GHz/V | +3.94 mV |
-| slow | 28.17 MHz | 2.400 GHz | 1.339 V | 0.363 GHz/V | +3.69 mV |
-| slow | | 2.4835 GHz | 1.090 V | 0.380 GHz/V | +0.08 mV |
-| fast | 32.98 MHz | 2.400 GHz | 1.376 V | 0.374 GHz/V | +0.44 mV |
-| fast | | 2.4835 GHz | 1.140 V | 0.299 GHz/V | +4.12 mV |
+| tt | 2.400 GHz | 29.83 MHz | 1.328 V | 0.377 GHz/V | +1.61 mV |
+| tt | 2.4835 GHz | 32.62 MHz | 1.059 V | 0.275 GHz/V | +0.57 mV |
+| slow | 2.400 GHz | 28.74 MHz | 1.308 V | 0.339 GHz/V | +3.77 mV |
+| slow | 2.4835 GHz | 31.21 MHz | 1.059 V | 0.397 GHz/V | -2.21 mV |
+| fast | 2.400 GHz | 32.95 MHz | 1.344 V | 0.367 GHz/V | +0.41 mV |
+| fast | 2.4835 GHz | 34.75 MHz | 1.093 V | 0.267 GHz/V | +4.11 mV |
 
-The sine law holds only for small phases. The couplers also load each tank by (1 - cos phase) / R, and the inner VCOs carry two of them, so as the phase grows their amplitude falls against the ends, the phase runs ahead of the law, and the middle link loses lock first, near 55 degrees (the span row). At tt, an end detuning of 20.63 MHz (0.69 k) gives 46.7 degrees at 2.400 GHz but 40.8 degrees at 2.4835 GHz, so the effective coupling rate also grows by about 11% across the band. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
+The sine law holds only for small phases. The couplers also load each tank by (1 - cos phase) / R, and the inner VCOs carry two of them, so as the phase grows their amplitude falls against the ends, the phase runs ahead of the law, and the middle link loses lock first, at 53 to 60 degrees (the span row). The coupling rate also grows by 5 to 9% from the lower to the upper LO. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
 
-As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.60 MHz gave 6.85 degrees, so k = 3.60 / sin(6.85 deg) = 30.2 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 35.2 and 30.0 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 20.70 MHz. That put vtune1 at 1.182 V, vtune_in at 1.247 V and vtune4 at 1.307 V, and the array locked at 2.4392 GHz with phases of 42.7, 45.1 and 46.0 degrees. This testbench applies no inner trim, so its phases spread by 3.4 degrees rather than the 1.8 of the phase row.
+As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.54 MHz gave 6.80 degrees, so k = 3.54 / sin(6.80 deg) = 29.9 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 34.16 and 29.16 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 21.06 MHz. That put vtune1 at 1.138 V, vtune_in at 1.210 V and vtune4 at 1.275 V, and the array locked at 2.4390 GHz with phases of 43.0, 45.3 and 46.1 degrees. This testbench applies no inner trim, so its phases spread by 3.0 degrees rather than the 1.7 of the phase row.
 
 The range pin switches the wider fine coupler segment in. At tt the coarse range gives 1.77 degrees per MHz of end detuning near zero phase and the fine range 0.70, so fine steering needs about 2.5 times the end detuning for the same small phase. The fine range's span and spread are not rows of the specification; its lock edge is in the table of the next section.
 
 ## Start-up and lock
 
-The supply, iref and the tuning inputs ramp up together over 10 ns. The oscillation waits for the bias bank, which settles within 30 ns (bias_startup_time), so it grows from about 20 ns at tt and reaches full swing by 27 ns, with the frequency about 20 MHz above the LO. The phases then walk to their final values as the chain's slowest mode decays. Output 1 against output 4 is within 3 degrees of its final 133.8 degrees by 78 ns. The array counts as locked from the start of the first 20 ns window after which every window has its four frequencies within 0.1 MHz and its adjacent phases within 3 degrees of their final values, which gives the lock time of 100 ns.
+The supply, iref and the tuning inputs ramp up together over 10 ns. The oscillation waits for the bias bank, which settles within 30 ns (bias_startup_time), so it grows from about 21 ns at tt and reaches full swing by 26 ns, with the frequency about 20 MHz above the LO. The phases then walk to their final values as the chain's slowest mode decays. Output 1 against output 4 is within 3 degrees of its final 134.4 degrees by 72 ns. The array counts as locked from the start of the first 20 ns window after which every window has its four frequencies within 0.1 MHz and its adjacent phases within 3 degrees of their final values, which gives the lock time of 90 ns.
 
 Because ngspice devices are silent in transient, the testbench starts each VCO with a 100 uA, 0.2 ns current kick into one tank node just after the ramp. By the time the bias comes up, the kicks have decayed to tens of microvolts, about the thermal noise of a tank, so we expect a part that starts from noise to start at about the same time.
 
@@ -141,9 +141,9 @@ The phase-noise figure is an estimate, because ngspice has no periodic noise ana
 
 Phase-noise terms of one VCO at the slow corner and 85 C, schematic VCO with ewa_vco_wiring (results/phase_noise_terms.csv, run N). Each term is drawn from its 1 MHz value at -20 dB per decade.
 
-At 1 MHz the Leeson part gives -117.5 dBc/Hz, with a loaded Q of 7.62 and a noise factor of 4.60 at the worst point of the band (2.400 GHz, Kvco 0.415 GHz/V). The gate feeds are the largest FM term at -119.3 dBc/Hz, and the tuning source and the gate biases add -122.9 and -123.1, for a total of -114.0 dBc/Hz against the limit of -112. Every term falls at 20 dB per decade from 100 kHz to 10 MHz, because the Leeson part flattens only above f0 / 2Q = 157 MHz and the FM sources are taken as white. The estimate holds no flicker noise, and the gate-bias noise was taken at 1 MHz only, so the curves read low below the flicker corner, which has not been estimated.
+At 1 MHz the Leeson part gives -117.2 dBc/Hz, with a loaded Q of 7.61 and a noise factor of 5.03 at the worst point of the band (2.400 GHz, Kvco 0.400 GHz/V). The gate feeds are the largest FM term at -119.6 dBc/Hz, and the tuning source and the gate biases add -123.2 and -123.4, for a total of -114.05 dBc/Hz against the limit of -112. Every term falls at 20 dB per decade from 100 kHz to 10 MHz, because the Leeson part flattens only above f0 / 2Q = 158 MHz and the FM sources are taken as white. The estimate holds no flicker noise, and the gate-bias noise was taken at 1 MHz only, so the curves read low below the flicker corner, which has not been estimated.
 
-Noise on the tuning inputs adds in the same way. At the peak in-band Kvco of 0.415 GHz/V, 1 nV/rtHz on all three inputs together gives -130.6 dBc/Hz at 1 MHz. A tuning DAC and filter with 10 nV/rtHz in place of the 300 ohm source would take the total to about -109 dBc/Hz and miss the limit.
+Noise on the tuning inputs adds in the same way. At the peak in-band Kvco of 0.400 GHz/V, 1 nV/rtHz on all three inputs together gives -131.0 dBc/Hz at 1 MHz. A tuning DAC and filter with 10 nV/rtHz in place of the 300 ohm source would take the total to about -109 dBc/Hz and miss the limit.
 
 ## Phase against end detuning
 
@@ -155,20 +155,20 @@ The model's lock edge and the core's agree within about 10% at every corner and 
 
 | corner | range | coupling rate | model edge | core, last locked / first unlocked | largest phase difference, core against model |
 |---|---|---|---|---|---|
-| tt | coarse | 29.90 MHz | 22.87 MHz | 22.18 / 23.56 MHz | 4.45 deg |
-| tt | fine | 76.19 MHz | 47.24 MHz | 48.65 / 51.96 MHz | 3.32 deg |
-| slow | coarse | 28.17 MHz | 21.84 MHz | 21.18 / 22.49 MHz | 6.11 deg |
-| slow | fine | 71.67 MHz | 45.50 MHz | 46.87 / 50.05 MHz | 4.94 deg |
-| fast | coarse | 32.98 MHz | 24.24 MHz | 23.51 / 24.97 MHz | 4.12 deg |
-| fast | fine | 83.63 MHz | 49.79 MHz | 51.29 / 54.77 MHz | 4.28 deg |
+| tt | coarse | 29.83 MHz | 22.97 MHz | 22.28 / 23.66 MHz | 4.53 deg |
+| tt | fine | 76.06 MHz | 48.18 MHz | 49.63 / 53.00 MHz | 3.19 deg |
+| slow | coarse | 28.74 MHz | 21.99 MHz | 22.65 / 24.19 MHz | 8.53 deg |
+| slow | fine | 72.97 MHz | 45.56 MHz | 46.93 / 50.11 MHz | 5.89 deg |
+| fast | coarse | 32.95 MHz | 24.55 MHz | 23.81 / 25.29 MHz | 2.97 deg |
+| fast | fine | 83.58 MHz | 50.91 MHz | 52.44 / 56.00 MHz | 3.66 deg |
 
-Up to 0.9 of the model's edge the core and the model agree within 4.4 degrees. The largest differences come just inside the edge, where the model's middle phase runs ahead of the outer two. The fine range locks to about 0.6 of its coupling rate and the coarse range to about 0.75, so the fine range spans about 2.1 times the end detuning for a similar largest phase.
+Up to 0.9 of the model's edge the core and the model agree within 3.6 degrees at tt and fast and within 6.0 degrees at slow. The largest differences come just inside the edge, where the model's middle phase runs ahead of the outer two, up to 8.5 degrees at slow in the coarse range. The fine range locks to about 0.6 of its coupling rate and the coarse range to about 0.75, so the fine range spans about 2.1 times the end detuning for a similar largest phase.
 
 ## Behavioural model
 
-model/ewa_array.va is a Verilog-A model of the array for system simulation (compiled with OpenVAF, loaded in ngspice as an OSDI device). It has four Van der Pol oscillators, each with L, C(vt) as a cubic in its tuning voltage, a loss G and the pair's current -a v + b v^3, and a triode channel between like tank nodes of neighbouring VCOs. The model testbench fits every parameter at the corner it runs from runs of the extracted core (README, The model). At tt the card is L = 3.02 nH, G = 2.92 mS, a = 5.08 mS, b = 6.86 mS/V^2 (an amplitude of 0.648 V against the core's 0.672 V), C = 1.451 pF at 1.357 V, and a channel of 4.09 mA/V^2 that turns off below 1.542 V (run M).
+model/ewa_array.va is a Verilog-A model of the array for system simulation (compiled with OpenVAF, loaded in ngspice as an OSDI device). It has four Van der Pol oscillators, each with L, C(vt) as a cubic in its tuning voltage, a loss G and the pair's current -a v + b v^3, and a triode channel between like tank nodes of neighbouring VCOs. The model testbench fits every parameter at the corner it runs from runs of the extracted core (README, The model). At tt the card is L = 3.02 nH, G = 2.93 mS, a = 5.21 mS, b = 7.19 mS/V^2 (an amplitude of 0.651 V), C = 1.451 pF at 1.328 V, and a channel of 4.08 mA/V^2 that turns off below 1.541 V (run S).
 
-Steered with the same tuning voltages as the extracted core, the model's adjacent phases agree within 4.82 degrees over the core's locked range at tt (run M). The error grows towards the lock edge, where the model's middle phase runs ahead of the core's. With noise currents sized from .noise of the extracted core, one model VCO reads -116.6 dBc/Hz at 1 MHz and each output of the locked array 6.2 dB less (run MN), close to the 6.0 dB of four equal oscillators.
+Steered with the same tuning voltages as the extracted core, the model's adjacent phases agree within 4.62 degrees over the core's locked range at tt (run S). The error grows towards the lock edge, where the model's middle phase runs ahead of the core's. With noise currents sized from .noise of the extracted core, one model VCO reads -117.2 dBc/Hz at 1 MHz and each output of the locked array 7.9 dB less (run S). Four equal oscillators give 6.0 dB, and the four model VCOs run alone differ by 4.7 dB among themselves at 2 MHz, so one record of this length carries a few dB of scatter.
 
 ## Drawn core
 
@@ -189,23 +189,20 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | item | state |
 |---|---|
-| phase_span_wide (stretch) | 55.16 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv): a coupler that stays linear gains under 2 degrees, a lossier tank loses 5, and only a pair twice as strong reaches past 60, with its three phases 21 degrees apart, and that needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
-| start-up margin at the hot crossings | 1.873 at ff, 1.98 V, 85 C with resistors and capacitors high, 1.934 and 1.953 at the other two hot crossings, against at least 2 (schematic VCO, run C). The VCO still starts and swings 0.45 to 0.47 V there. Of three attempts (doc/crossings.md), tail references of 120 uA in place of 100 uA meet it at every crossing (2.059 at worst) and keep every short testbench at the three corners, but raise the swing by a fifth and move every steering figure, so they are not adopted before a whole sign-off with them. A wider or lvt pair also meets it on the schematic VCO, but needs the core redrawn. |
-| bottom of the band at ss with low passives | 2.374 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
+| phase_span_wide (stretch) | 54.47 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv, run A): a coupler that stays linear, a lossier tank, and a pair twice as strong. Only the last reaches past 60 degrees, with its three phases some 20 degrees apart, and it needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
+| bottom of the band at ss with low passives | 2.363 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts on the design with the 56/0.15 pair (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
 
 ## Runs
 
 | run | command | commit | what it covers |
 |---|---|---|---|
-| S | `make signoff` (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 0ecc226 | every row of the specification but the model's, and the drawn core's DRC, LVS and size |
-| M | `signoff sim signoff/eiswave.toml model --corner tt` | 27ce430 | the model against the extracted core |
-| K | `.ci/run` on a clean clone | d7bfbf6 | every row again after the sink capacitors; the same figures as run S but for lock time and a model error of 4.807 deg; five mismatch samples of the phase testbench timed out, so the run is no sign-off |
-| MN | `signoff sim signoff/eiswave.toml model_noise --corner tt` | bb6b7fa | the model's array noise |
-| T | `make sweep-tuning` | 6d93c51 | tuning curves at the three corners, extracted core |
-| L | `make sweep-lock-transient` | 6d93c51 | lock transient at tt, extracted core |
-| N | `make sweep-phase-noise` | 6d93c51 | phase-noise terms, slow corner at 85 C, schematic VCO |
-| C | `make crossings` | 7c1210f | each block's shortest testbench at five crossings of the specification's ranges |
-| W | `make sweep` | c05c15b | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
-| A | `make span-attempts` on the model card of the model testbench's run in a clean CI run of commit 684fba9 | d609366 | model runs towards the stretch span |
+| S | `.ci/run` on a clean clone (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | ecc567e | every row of the specification, the project's own rows, the model and its noise, and the drawn core's DRC, LVS and size |
+| X | `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3` | ee931ba | the same testbenches on the schematic core, for the README's schematic column |
+| T | `make sweep-tuning` | ee931ba | tuning curves at the three corners, extracted core |
+| L | `make sweep-lock-transient` | ee931ba | lock transient at tt, extracted core |
+| N | `make sweep-phase-noise` | ee931ba | phase-noise terms, slow corner at 85 C, schematic VCO |
+| C | `make crossings` | ecc567e | each block's shortest testbench at five crossings of the specification's ranges |
+| W | `make sweep` | ee931ba | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
+| A | `make span-attempts` on the model card of run S | ee931ba | model runs towards the stretch span |
 
-Run S is the latest whole sign-off run. Later commits change no cell, layout script or limit, only how the testbenches order and print their runs, and a later CI run of commit f97d609 on a clean clone gave the same figures but for tuning_low at slow (2.2757 against 2.2758 GHz). Runs T, L and N repeat the figures of run S that they share, but for tuning_low at slow, which run T also gives as 2.2757 GHz. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
+Run S is the sign-off run of the design as it stands. `.ci/run` on a clean clone of commit ee931ba, which changes only how the phase testbench shares the cores, gave every figure again to the last digit. Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).

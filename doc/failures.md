@@ -72,6 +72,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **The array bench's LO search lay below the new tuning curve.** The three staggered sub-banks and the smaller fixed MIMs moved 2.44 GHz from near 1.0 V to 1.22 to 1.26 V at the three corners, and to between 1.0 and 1.6 V at the crossings, while the search staircase stopped at 1.2 V. Every array row then failed with no value (sign-off run of commit f08543e). The search now runs from 0.9 V up to the supply, with its probe at 1.3 V.
 
+**The wider pair put 2.44 GHz below the array bench's search at one crossing.** At ff, 1.98 V, 85 C with resistors and capacitors high, the 72/0.15 pair's capacitance lowered the locked array to 2.4361 GHz at 0.9 V, the bottom of the search staircase, and the array bench stopped with no value (make crossings of commit ecc567e). Where the LO lies above the staircase's top frequency, the bench now adds a second staircase from 0.5 to 0.8 V, which never runs at the three corners.
+
 **Side-by-side staircases in every phase run made the sign-off slower.** The nominal phase runs set the sign-off's wall time, so each run was given its four staircases in processes of their own. With the ten samples doing the same, some 32 ngspice processes shared 8 cores, each nominal run got no larger share, and the CPU time grew: a tt run with two samples took 35.5 CPU minutes against 31.7 with the samples one staircase at a time, and CI on a clean clone took 34.6 minutes (commit 9624680). Only the nominal runs now run side by side.
 
 **Real inductors in the bias start-up deck started the tanks from numerical noise near 75 ns.** That deck only judges the bias, so its inductors are their 1.92 ohm DC resistance.
