@@ -201,8 +201,8 @@ These items stand in the project's pending list, each with the best figure so fa
 | T | `make sweep-tuning` | ee931ba | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | ee931ba | lock transient at tt, extracted core |
 | N | `make sweep-phase-noise` | ee931ba | phase-noise terms, slow corner at 85 C, schematic VCO |
-| C | `make crossings` | ecc567e | each block's shortest testbench at five crossings of the specification's ranges |
+| C | `make crossings` | 3771b47 | each block's shortest testbench at five crossings of the specification's ranges |
 | W | `make sweep` | ee931ba | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
 | A | `make span-attempts` on the model card of run S | ee931ba | model runs towards the stretch span |
 
-Run S is the sign-off run of the design as it stands. `.ci/run` on a clean clone of commit ee931ba, which changes only how the phase testbench shares the cores, gave every figure again to the last digit. Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
+Run S is the sign-off run of the design as it stands. `.ci/run` on clean clones of commits ee931ba and 3771b47, which change only how the testbenches share the cores and search at one crossing, gave every figure again to the last digit. Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
