@@ -68,7 +68,7 @@ doc/bias_startup.png shows every bias output and vcg from the start of the 10 ns
 
 The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met at every corner, model_agreement included. signoff/pending holds two rows, each with three recorded attempts: the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row (doc/crossings.md), and the stretch span (results/span_attempts.csv). The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 (doc/design_review.rst, row 31).
 
-Last CI run. `.ci/run` on a clean clone of commit ee931ba with an empty HOME ended in SIGNOFF PASS for ewa_core and for eiswave, with the figures of the table above, the same to the last digit as in the same run of commit ecc567e. It took 42.6 minutes of wall time on 8 cores, so the 30-minute aim of the CI is not met on this machine. The phase bench sets it. The layout build and the sign-off command's own checks take the first 4 minutes and the three calibrations the next 7, while five tt mismatch samples wait for theirs; the five samples that start when the nominal runs end take another 11 to 16 minutes, and most other benches run in the last 11 (table below). Eight copies of one whole-array transient side by side each took 1.67 times the CPU time of one alone, so eight busy cores give less than five cores' worth of ngspice here. The same run took 37.8 minutes for commit 1b21fb3 and 45.3 minutes for commit ecc567e, whose nominal runs stepped two staircases at a time on 10 cores (doc/failures.md, Benches). The same run of commit 3771b47, which adds the array bench's search below 0.9 V and refactors the phase bench's calibration, ended in SIGNOFF PASS for both configurations with the same figures to the last digit, in 42.3 minutes with `make crossings` running beside it.
+Last CI run. `.ci/run` on a clean clone of commit ee931ba with an empty HOME ended in SIGNOFF PASS for ewa_core and for eiswave, with the figures of the table above, the same to the last digit as in the same run of commit ecc567e. It took 42.6 minutes of wall time on 8 cores, so the 30-minute aim of the CI is not met on this machine. The phase bench sets it. The layout build and the sign-off command's own checks take the first 4 minutes and the three calibrations the next 7, while five tt mismatch samples wait for theirs; the five samples that start when the nominal runs end take another 11 to 16 minutes, and most other benches run in the last 11 (table below). Eight copies of one 20 ns whole-array transient side by side each took 1.67 times the CPU time of one alone (a one-off timing with ngspice -b, doc/failures.md, Benches), so eight busy cores give less than five cores' worth of ngspice here. The same run took 37.8 minutes for commit 1b21fb3 and 45.3 minutes for commit ecc567e, whose nominal runs stepped two staircases at a time on 10 cores (doc/failures.md, Benches). The same run of commit 3771b47, which adds the array bench's search below 0.9 V and refactors the phase bench's calibration, ended in SIGNOFF PASS for both configurations with the same figures to the last digit, in 42.3 minutes with `make crossings` running beside it.
 
 Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit ecc567e with an empty HOME (SIGNOFF PASS for both configurations). Schematic: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, and the inner input is trimmed for each LO at 0.69 of it (46 to 48 degrees), once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
 

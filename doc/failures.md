@@ -14,6 +14,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Startup bench read the tank as twice as lossy as it is.** The first bench took the loaded-tank conductance as the running core's AC conductance plus the DC negative conductance. The pair's negative conductance at 2.6 GHz is smaller than at DC, so G came out near 4 mS. The bench now measures the tank on a copy of the VCO with its tail off.
 
+**Start-up margin under 2 at the hot crossings.** Heat lowers the 56/0.15 pair's gm and the tank's Rp together, so gm Rp / 2 fell to 1.873 to 1.953 at the three hot crossings (startup bench, schematic VCO, make crossings of commit 7c1210f). The pair is now 72/0.15, which gives 2.069 to 2.185 there (make crossings of commit 3771b47) and keeps the swing, and so the model's agreement, where it was (design review, row 31).
+
 ## Coupling
 
 **Couplers pull about half as hard as their DC resistance says.** With 0.35 V of common swing on both terminals, a coupler at 0.3 to 0.5 V of overdrive is nearly off at the negative peaks. A 6.4/0.15 segment at 1 kohm DC gave a coupling rate of about 12 MHz against 23 MHz planned. The coarse segment was widened to 10/0.15 (fine 16/0.15), the replica reference set to 1.0 kohm, and the phase bench measures the coupling rate instead of assuming it.
@@ -78,9 +80,9 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Real inductors in the bias start-up deck started the tanks from numerical noise near 75 ns.** That deck only judges the bias, so its inductors are their 1.92 ohm DC resistance.
 
-**The upper LO's staircases ran two steps longer.** The phase bench probed the coupling rate at 2.400 GHz only and steered both LOs in shares of it, but the same end detuning gives about 6 degrees less phase at 2.4835 GHz, so every staircase there, a mismatch sample's too, needed five steps instead of three to reach 45 degrees. Each LO now has its own probe, 30.91 and 33.75 MHz at tt, and both reach 45 degrees at the third step (`signoff sim signoff/eiswave.toml phase --corner tt --samples 0` of commit 1b21fb3, extracted core). The probe of the upper LO and the steered trims of the two LOs run side by side, so the calibration that every tt sample waits for is shorter too.
+**The upper LO's staircases ran two steps longer.** The phase bench probed the coupling rate at 2.400 GHz only and steered both LOs in shares of it, but the same end detuning gives about 6 degrees less phase at 2.4835 GHz, so every staircase there, a mismatch sample's too, needed five steps instead of three to reach 45 degrees. Each LO now has its own probe, 30.91 and 33.75 MHz at tt with the 120 uA tails of that commit, and both reach 45 degrees at the third step (`signoff sim signoff/eiswave.toml phase --corner tt --samples 0` of commit 1b21fb3, extracted core; 29.83 and 32.62 MHz in the clean-clone run of commit ee931ba). The probe of the upper LO and the steered trims of the two LOs run side by side, so the calibration that every tt sample waits for is shorter too.
 
-**Two staircases at a time and two more cores made the sign-off slower.** The mismatch samples hold a core of the sign-off command's while they wait for the nominal calibration, and the nominal runs were taken to be the long pole, so one run gave the whole-circuit configuration 10 cores of the machine's 8 and ran each nominal run's staircases two at a time. `.ci/run` on a clean clone then took 45.3 minutes and 285 CPU minutes (commit ecc567e), against 37.8 minutes and 231 CPU minutes with 8 cores and four at a time (commit 1b21fb3). Seven samples started together, and 13 ngspice processes on 8 cores ran each 3.7 times slower than one alone. Eight copies of one 20 ns transient of the whole array, side by side on an idle machine, each took 1.67 times the CPU time of a single copy, so the machine gives less than five cores' worth of ngspice when every core is busy. Both settings went back.
+**Two staircases at a time and two more cores made the sign-off slower.** The mismatch samples hold a core of the sign-off command's while they wait for the nominal calibration, and the nominal runs were taken to be the long pole, so one run gave the whole-circuit configuration 10 cores of the machine's 8 and ran each nominal run's staircases two at a time. `.ci/run` on a clean clone then took 45.3 minutes and 285 CPU minutes (commit ecc567e), against 37.8 minutes and 231 CPU minutes with 8 cores and four at a time (commit 1b21fb3). Seven samples started together, and 13 ngspice processes on 8 cores ran each 3.7 times slower than one alone. Eight copies of one 20 ns transient of the whole array (the phase bench's steering deck with its extracted core, `ngspice -b` under time(1) in a scratch folder, a one-off timing that no make target repeats), side by side on an idle machine, each took 1.67 times the CPU time of a single copy, so the machine gives less than five cores' worth of ngspice when every core is busy. Both settings went back.
 
 **Three recorders could not run.** sweeps/record_lock.py, record_phase_noise.py and record_tuning.py still imported commit() from record_mismatch.py after commit 385d465 had moved it to eiswave.record, so `make datasheet-data` would have stopped with an ImportError before writing its tables. The tables then in results/ were recorded at commit 6d93c51, before the move. The recorders now call record.git_commit() and share one CSV writer.
 
