@@ -64,12 +64,16 @@ class SpanReport:
 
     ``span_positive`` and ``span_negative`` are signed mean adjacent
     phases; ``span_deg`` is the smaller magnitude of the two.
+    ``spread_beyond_deg`` is the largest spread of the counted steps past
+    the first one that reaches 45 degrees, in either sense, and NaN where
+    there are none; it is printed, not judged.
     """
 
     span_deg: float
     spread_deg: float
     span_positive: float
     span_negative: float
+    spread_beyond_deg: float = math.nan
 
 
 # ----------------------------------------------------------------------------
@@ -288,6 +292,8 @@ def staircase(
 def span_and_spread(
     reports_positive: Sequence[LockReport],
     reports_negative: Sequence[LockReport],
+    start_deg: float | None = None,
+    reach_deg: float | None = None,
 ) -> SpanReport:
     """Phase span and phase spread of a steering sweep.
 
@@ -304,11 +310,15 @@ def span_and_spread(
       does); ``spread_deg`` is the largest spread among those steps of
       both senses.
 
-    A sense with no counted step (empty, or unlocked at its first step)
-    raises :class:`MeasureError`.
+    With ``start_deg``, the first step of each sense must lie at or below
+    that mean |phase|, so that the spread is read from there.  With
+    ``reach_deg``, each sense must have a counted step at or above it.
+    A sense with no counted step (empty, or unlocked at its first step),
+    or one that misses either bound, raises :class:`MeasureError`.
     """
     span = {}
     spread = 0.0
+    beyond = math.nan
     for sense, reports in (("positive", reports_positive), ("negative", reports_negative)):
         counted = []
         for rep in reports:
@@ -322,18 +332,36 @@ def span_and_spread(
             ph = np.asarray(rep.phases_deg, dtype=float)
             if ph.size == 0 or not np.all(np.isfinite(ph)):
                 raise MeasureError(f"{sense} sense, step {i}: locked but without phases")
+        means = [float(np.mean(np.abs(rep.phases_deg))) for rep in counted]
+        if start_deg is not None and means[0] > start_deg:
+            raise MeasureError(
+                f"{sense} sense starts at {means[0]:.2f} deg, above the {start_deg:g} deg "
+                f"that the spread is read from"
+            )
+        if reach_deg is not None and max(means) < reach_deg:
+            unlocked = len(counted) < len(reports)
+            raise MeasureError(
+                f"{sense} sense reaches no locked step of {reach_deg:g} deg or more: its last "
+                f"locked step is at {means[-1]:.2f} deg"
+                + (", and the next one is not locked" if unlocked else ", and the staircase ends there")
+            )
         span[sense] = _circular_mean(np.asarray(counted[-1].phases_deg, dtype=float))
-        for rep in counted:
+        judged = True
+        for rep, mean in zip(counted, means):
             ph = np.asarray(rep.phases_deg, dtype=float)
             d = _wrap(ph - _circular_mean(ph))
-            spread = max(spread, float(d.max() - d.min()))
-            if np.mean(np.abs(ph)) >= 45.0:
-                break
+            if judged:
+                spread = max(spread, float(d.max() - d.min()))
+            else:
+                beyond = float(np.nanmax([beyond, d.max() - d.min()]))
+            if mean >= 45.0:
+                judged = False
     return SpanReport(
         span_deg=min(abs(span["positive"]), abs(span["negative"])),
         spread_deg=spread,
         span_positive=span["positive"],
         span_negative=span["negative"],
+        spread_beyond_deg=beyond,
     )
 
 

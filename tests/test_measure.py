@@ -292,3 +292,38 @@ def test_span_needs_a_locked_step_in_each_sense():
         span_and_spread([step(10, 10, 10)], neg)
     with pytest.raises(MeasureError, match="positive sense has no locked step"):
         span_and_spread([], [step(-10, -10, -10)])
+
+
+def test_a_sample_that_unlocks_at_41_degrees_fails_in_either_sense():
+    reached = [step(36, 37, 38), step(44, 46, 48)]
+    unlocked = [step(36, 37, 38), step(40, 41, 42), step(0, 0, 0, locked=False)]
+    with pytest.raises(MeasureError, match=r"negative sense reaches no locked step of 45 deg.*41\.00 deg.*not locked"):
+        span_and_spread(reached, flip(unlocked), reach_deg=45)
+    with pytest.raises(MeasureError, match=r"positive sense reaches no locked step of 45 deg"):
+        span_and_spread(unlocked, flip(reached), reach_deg=45)
+    # a staircase that ends below 45 degrees fails too
+    with pytest.raises(MeasureError, match="staircase ends there"):
+        span_and_spread(reached, flip(unlocked[:2]), reach_deg=45)
+    # without the bound the same record gives its spread below 41 degrees
+    assert span_and_spread(reached, flip(unlocked)).spread_deg == pytest.approx(4)
+    assert span_and_spread(reached, flip(reached), reach_deg=45).span_deg == pytest.approx(46)
+
+
+def test_the_spread_is_read_from_a_small_phase_when_asked():
+    small = [step(11, 12, 13), step(36, 37, 38), step(44, 46, 48)]
+    large = small[1:]
+    assert span_and_spread(small, flip(small), start_deg=15).spread_deg == pytest.approx(4)
+    with pytest.raises(MeasureError, match="positive sense starts at 37.00 deg, above the 15 deg"):
+        span_and_spread(large, flip(small), start_deg=15)
+    with pytest.raises(MeasureError, match="negative sense starts at 37.00 deg"):
+        span_and_spread(small, flip(large), start_deg=15)
+
+
+def test_the_spread_past_45_degrees_is_kept_apart_in_both_orders():
+    near = [step(10, 12, 14), step(44, 46, 48), step(50, 53, 56)]  # 4, 4, then 6 past 45
+    far = [step(10, 11, 12), step(44, 46, 47), step(52, 58, 61)]  # 2, 3, then 9 past 45
+    for pos, neg in ((near, far), (far, near)):
+        res = span_and_spread(pos, flip(neg))
+        assert res.spread_deg == pytest.approx(4)
+        assert res.spread_beyond_deg == pytest.approx(9)
+    assert math.isnan(span_and_spread(near[:2], flip(far[:2])).spread_beyond_deg)
