@@ -244,15 +244,41 @@ wrdata waves.txt out1 out2 out3 out4
 
 
 def model_steps(env, name, card, curve, shift, trim, k_hz, sense):
-    """The model on the phase bench's staircase, the same tuning voltages as the core gets."""
-    detunings = [sense * share * k_hz for share in phase.SHARES]
+    """The model on the phase bench's nominal staircase, the same tuning voltages as the core gets."""
+    detunings = [sense * share * k_hz for share in phase.shares(nominal=True)]
     v_common = float(np.polyval(curve, 0.0)) + shift
-    stairs = Staircase(phase.STEER_NS)
+    stairs = Staircase(phase.staircase_ns(len(detunings)))
     stairs.add("vtune1", [float(np.polyval(curve, d)) + shift for d in detunings])
     stairs.add("vtune4", [float(np.polyval(curve, -d)) + shift for d in detunings])
     stairs.add("vtune_in", [v_common + trim] * len(detunings))
     t, outputs = simulate(env, name, model_deck("model bench: Van der Pol array", card, env.vdd, stairs))
     return detunings, measure.staircase(t, outputs, stairs.edges())
+
+
+def compare(detunings, core, model):
+    """Largest phase difference on every step on which the core is locked, and the log lines.
+
+    The core's staircase stops after its first unlocked step, and only its locked steps before
+    that are compared. A step on which the core is locked and the model is not fails, because
+    an unlocked model's phases are arbitrary.
+    """
+    locked = next((i for i, step in enumerate(core) if not step.locked), len(core))
+    if len(model) < locked:
+        raise MeasureError(f"the model ran {len(model)} steps against the core's {locked} locked ones")
+    lines, gaps, unlocked = [], [], []
+    for d, ours, theirs in zip(detunings, core, model):
+        if not ours.locked:
+            break
+        gap = max(abs(x - y) for x, y in zip(ours.phases_deg, theirs.phases_deg))
+        gaps.append(gap)
+        lines.append(
+            f"# {d / 1e6:+7.2f} MHz: core {' '.join(f'{p:+6.2f}' for p in ours.phases_deg)}, "
+            f"model {' '.join(f'{p:+6.2f}' for p in theirs.phases_deg)}"
+            f"{'' if theirs.locked else ' (model unlocked)'}, difference {gap:.2f} deg"
+        )
+        if not theirs.locked:
+            unlocked.append(d)
+    return gaps, unlocked, lines
 
 
 def main():
@@ -263,47 +289,40 @@ def main():
         raise MeasureError(f"{OSDI}: no such file; make model builds it")
     print(f"# model bench at {env.corner}, cells from {env.netlist}")
 
-    # the phase bench's calibration and first-LO staircases of this corner, from its folder of
-    # this run when they are there
-    store = env.folder.parent.parent / "phase"
-    calibration = phase.calibrate(env, env.header, store=store)
+    # the bench's own calibration and staircases of the core, made as the phase bench makes them
+    calibration = phase.calibrate(env, env.header)
     curve = calibration["curves"][LO_INDEX]
     shift = calibration["shifts"][LO_INDEX]
     trim = calibration["trims"][LO_INDEX]
-    k_hz = calibration["k_hz"]
+    k_hz = calibration["k_los"][LO_INDEX]
     v_common = float(np.polyval(curve, 0.0)) + shift
 
-    values, figures = parameters(env, v_common, calibration["levels"], calibration["freqs"])
+    # transistor staircases side by side with the block runs, the model's after them
+    sys.stdout.flush()  # or the forked workers would print it again when they end
+    with concurrent.futures.ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
+        jobs = {sense: pool.submit(phase.steer, env, LO_INDEX, sense, curve, shift, trim, k_hz) for sense in (+1, -1)}
+        values, figures = parameters(env, v_common, calibration["levels"], calibration["freqs"])
+        core = {sense: job.result() for sense, job in jobs.items()}
     card = model_card(values)
     print(f"# model card: {card}")
     # kept for runs of the model outside the bench (make span-attempts)
     (env.folder / "model_card.json").write_text(json.dumps({"corner": env.corner, "vdd": env.vdd, "k_hz": k_hz, **values}, indent=1))
 
-    # transistor staircases side by side, the model's after them
-    sys.stdout.flush()
-    with concurrent.futures.ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
-        jobs = {sense: pool.submit(phase.shared_steer, env, store, LO_INDEX, sense, curve, shift, trim, k_hz) for sense in (+1, -1)}
-        core = {sense: job.result() for sense, job in jobs.items()}
-
-    errors = []
+    errors, unlocked = [], []
     for sense in (+1, -1):
         steps, _, lines = core[sense]
         print("\n".join(lines))
         detunings, model = model_steps(env, f"model{'p' if sense > 0 else 'n'}", card, curve, shift, trim, k_hz, sense)
-        for d, ours, theirs in zip(detunings, steps, model):
-            if not ours.locked:
-                break
-            gap = max(abs(x - y) for x, y in zip(ours.phases_deg, theirs.phases_deg))
-            errors.append(gap)
-            print(
-                f"# {d / 1e6:+7.2f} MHz: core {' '.join(f'{p:+6.2f}' for p in ours.phases_deg)}, "
-                f"model {' '.join(f'{p:+6.2f}' for p in theirs.phases_deg)}{'' if theirs.locked else ' (model unlocked)'}, "
-                f"difference {gap:.2f} deg"
-            )
+        gaps, lost, lines = compare(detunings, steps, model)
+        print("\n".join(lines))
+        errors += gaps
+        unlocked += lost
         edge = next((d for d, s in zip(detunings, model) if not s.locked), None)
         print(f"# model lock edge: {'beyond the staircase' if edge is None else f'{edge / 1e6:+.2f} MHz'}")
     if not errors:
         raise MeasureError("no locked step of the core to compare with")
+    first = min(abs(float(np.mean(s.phases_deg))) for sense in (+1, -1) for s in core[sense][0][:1])
+    print(f"# compared on {len(errors)} steps from {first:.2f} deg")
 
     report("coupling_mhz", k_hz / 1e6)
     report("inductance_nh", values["L"] * 1e9)
@@ -313,6 +332,11 @@ def main():
     report("amplitude_v", figures["amplitude"])
     report("coupler_r_dc_ohm", figures["r_dc"])
     report("coupler_r_swing_ohm", figures["r_swing"])
+    if unlocked:
+        where = ", ".join(f"{d / 1e6:+.2f} MHz" for d in unlocked)
+        raise MeasureError(f"the model is unlocked where the core is locked ({where}), so its phases there mean nothing")
+    if first > phase.SPREAD_FROM_DEG:
+        raise MeasureError(f"the first compared step lies at {first:.2f} deg, above {phase.SPREAD_FROM_DEG:g} deg")
     report("phase_error_deg", max(errors))
 
 

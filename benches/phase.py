@@ -2,13 +2,8 @@
 """Phase bench: coarse-mode steering span and spread of the whole array."""
 
 import concurrent.futures
-import dataclasses
-import fcntl
-import hashlib
-import json
 import math
 import multiprocessing
-import re
 import sys
 
 import numpy as np
@@ -30,51 +25,71 @@ from eiswave import bench, tuning  # toprun puts the project on the path
 # receiver band edges where the array is steered
 LO_HZ = (2.400e9, 2.4835e9)
 
-# common tuning staircase for finding each LO
-TUNE_LEVELS = tuple(0.6 + 0.1 * i for i in range(10))
+# Common tuning staircase for finding each LO. At tt, slow and fast the LOs lie at 1.06 to
+# 1.09 V and 1.31 to 1.34 V (extracted core), so the four levels nearest each lie within
+# 0.9 to 1.5 V.
+TUNE_LEVELS = tuple(0.8 + 0.1 * i for i in range(8))
 TUNE_NS = [80] + [25] * (len(TUNE_LEVELS) - 1)
 
-# inner trim and end-detuning probe, volts
-TRIM_STEP = 0.01
+# end-detuning probe, volts
 PROBE_STEP = 0.01
 
 # The end and inner VCOs pull apart as the phase grows, so a trim made at zero phase leaves
 # (phi12 - phi34) / 2 growing to 1 to 2 degrees at 45 degrees, the same in both senses
-# (extracted core, every corner). Each LO therefore gets its own trim at 0.69 of its
-# coupling rate (near 45 degrees), among the steps that the spread rows read. 3 mV of
-# inner offset moves that error by 1 to 2 degrees there.
+# (extracted core, every corner). Each LO therefore gets its trim at 0.69 of its coupling
+# rate (near 45 degrees), where the spread rows end. 3 mV of inner offset moves that error
+# by 1 to 2 degrees there. The trim starts from no inner offset, because the zero-phase
+# trim (+4.1 to +4.5 mV) lay as far from the steered one (-2.2 to +4.1 mV) as no offset does.
 STEERED_SHARE = 0.69
 STEERED_STEP = 0.003
-STEERED_NS = [150, 100]
+# 120 and 80 ns give the trims of 150 and 100 ns within 0.07 mV and every figure within
+# 0.03 degrees (tt and slow, design failure notes, Benches); 90 and 70 ns in the probe runs
+# moved the span at slow by 4.3 degrees, so those stay at 100 ns
+STEERED_NS = [120, 80]
 
 # End detuning of each steering step as a share of the LO's probed coupling rate, that is
 # sin(phase) for ideal coupling. The couplers saturate at large phase, so the real phase
 # runs ahead of these and the steps are fine near 45 degrees. Past 0.78 a coarse grid goes
-# on towards the stretch figure, and a run stops at its first unlocked step or once it
-# reaches SPAN_GOAL_DEG.
+# on towards the stretch figure, and a nominal run stops at its first unlocked step or once
+# it reaches SPAN_GOAL_DEG. A nominal run starts near 12 degrees, so that its spread is read
+# across the span; a mismatch sample starts near 37 degrees and stops at its first step of
+# 45 degrees or more, the last one that its row reads.
+SMALL_SHARES = (0.20, 0.40)
 SHARES = (0.60, 0.65, 0.69, 0.72, 0.75, 0.78, 0.84, 0.90, 0.96, 1.02)
 SPAN_GOAL_DEG = 60.0
-
-# No row reads a mismatch sample past its first step whose mean phase reaches 45 degrees.
+SPREAD_FROM_DEG = 15.0
 SPREAD_SPAN_DEG = 45.0
 
 # The slowest chain mode decays with about 12 ns a neper at small phase and slower near
 # the lock edge, so every step gets 100 ns before its last 20 ns are judged. The first
 # starts from the operating point and gets 20 ns more for the oscillators to grow.
-STEER_NS = [120] + [100] * (len(SHARES) - 1)
-TRIM_NS = [100] * 2
+LO_NS = [100] * 2
 
 
-def side_by_side(env, runs):
-    """Locked steps and step frequencies of the runs (name, title, header, stairs), run in
-    threads of their own, in order. Every step must be locked.
+def staircase_ns(steps):
+    return [120] + [100] * (steps - 1)
 
-    The calibration is cut into short runs from the operating point, because the corner's
-    nominal run and every mismatch sample of it wait for the calibration, while the cores
-    are still mostly idle.
+
+def shares(nominal):
+    return SMALL_SHARES + SHARES if nominal else SHARES
+
+
+def run_all(env, runs, side_by_side):
+    """Locked steps and step frequencies of the runs (name, title, header, stairs), in order.
+    Every step must be locked.
+
+    A nominal run makes its runs side by side, in threads of their own, because its cores are
+    otherwise idle until its staircases start; a mismatch sample makes them one after
+    another, beside the other runs of the sign-off.
     """
-    with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
-        waves = list(pool.map(lambda run: simulate(env, run[0], top_deck(run[1], run[2], env.netlist, run[3])), runs))
+    def one(run):
+        return simulate(env, run[0], top_deck(run[1], run[2], env.netlist, run[3]))
+
+    if side_by_side:
+        with concurrent.futures.ThreadPoolExecutor(len(runs)) as pool:
+            waves = list(pool.map(one, runs))
+    else:
+        waves = [one(run) for run in runs]
     steps, freqs = [], []
     for (name, _, _, stairs), (t, outputs) in zip(runs, waves):
         judged = measure.staircase(t, outputs, stairs.edges())
@@ -117,172 +132,102 @@ def find_lo(env, header):
     return found, chord, levels, freqs
 
 
-def trim(env, header, los):
-    """Inner trim, each LO's coupling rate and curve shift, from three short runs side by side.
+def probe_los(env, header, los, side_by_side):
+    """Each LO's coupling rate and curve shift, from one short run an LO.
 
-    First LO: common tuning at zero detuning, the inner input 10 mV either side, and a 10 mV
-    end-detuning probe. Second LO: zero detuning and the same probe. The coupling rate is
-    each LO's own, because the same end detuning gives some 6 degrees less phase at the
-    upper LO than at the lower one (extracted core, tt), which took that LO's staircases
-    two steps longer to reach 45 degrees.
+    Each run holds the LO's common tuning at zero detuning, then a 10 mV end-detuning probe.
+    The coupling rate is each LO's own, because the same end detuning gives some 6 degrees
+    less phase at the upper LO than at the lower one (extracted core, tt), which took that
+    LO's staircases two steps longer to reach 45 degrees.
     """
-    v0, v1 = (float(np.polyval(curve, 0.0)) for curve in los)
-    # each run: LO's common tuning, end-detuning probe and inner offset of its two steps
-    plan = (
-        ("trim0", v0, [0.0, 0.0], [0.0, -TRIM_STEP]),
-        ("trim1", v0, [0.0, PROBE_STEP], [TRIM_STEP, 0.0]),
-        ("trim2", v1, [0.0, PROBE_STEP], [0.0, 0.0]),
-    )
     runs = []
-    for name, v, probe, offset in plan:
-        stairs = Staircase(TRIM_NS)
-        stairs.add("vtune1", [v - p for p in probe])
-        stairs.add("vtune4", [v + p for p in probe])
-        stairs.add("vtune_in", [v + o for o in offset])
-        runs.append((name, "phase bench: inner trim", header, stairs))
-    steps, freqs = side_by_side(env, runs)
-    # zero, inner -10 mV, inner +10 mV, probe at the first LO; zero, probe at the second
-    steps0, steps1 = steps[:4], steps[4:]
-    freqs0, freqs1 = freqs[:4], freqs[4:]
+    for index, curve in enumerate(los):
+        v = float(np.polyval(curve, 0.0))
+        stairs = Staircase(LO_NS)
+        stairs.add("vtune1", [v, v - PROBE_STEP])
+        stairs.add("vtune4", [v, v + PROBE_STEP])
+        stairs.add("vtune_in", [v, v])
+        runs.append((f"probe{index}", "phase bench: LO probe", header, stairs))
+    steps, freqs = run_all(env, runs, side_by_side)
 
-    # (phi12 - phi34) / 2 is odd in the inner offset and zero when trimmed
-    offsets = [0.0, -TRIM_STEP, TRIM_STEP]
-    error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in steps0[:3]]
-    slope, intercept = np.polyfit(offsets, error, 1)
-    if slope == 0:
-        raise MeasureError("the inner input does not move the end phases")
-    inner = -intercept / slope
-
-    # coupling rate of each LO from its probe: sin(phase) = end detuning / k
-    k_los = []
-    for curve, probe_step in zip(los, (steps0[3], steps1[1])):
-        probe = abs(float(np.mean(probe_step.phases_deg)))
+    k_los, shifts, measured = [], [], []
+    for index, (curve, target) in enumerate(zip(los, LO_HZ)):
+        # sin(phase) = end detuning / k
+        probe = abs(float(np.mean(steps[2 * index + 1].phases_deg)))
         k_los.append(abs(1 / curve[-2]) * PROBE_STEP / math.sin(math.radians(probe)))
+        # the search staircase misses each LO by a few MHz; shift each curve by the error
+        measured.append(freqs[2 * index])
+        shifts.append(curve[-2] * (target - measured[-1]))
+    return k_los, shifts, measured
 
-    # the search staircase misses each LO by a few MHz; shift each curve by the error
-    measured = (freqs0[0], freqs1[0])
-    shifts = [curve[-2] * (target - f) for curve, target, f in zip(los, LO_HZ, measured)]
-    return inner, k_los, shifts, measured
 
+def steered_trim(env, header, los, shifts, k_los, side_by_side, say=print):
+    """Inner trim of each LO at STEERED_SHARE of its coupling rate, from one short run an LO.
 
-def steered_trim(env, header, los, shifts, inner, k_los, say=print):
-    """Inner trim of each LO at STEERED_SHARE of its coupling rate, from short runs side by side.
-
-    For each LO: +d at the zero-phase trim, +d with the inner input 3 mV higher, -d at the
-    same, -d at the zero-phase trim, one run a sense. The error (phi12 - phi34) / 2 is even
-    in the sense, so its mean over the two senses against the inner offset gives the trim.
+    Each run holds +d with no inner offset, then with the inner input 3 mV higher. The error
+    (phi12 - phi34) / 2 is even in the sense on nominal devices (its two senses differed by
+    at most 0.034 degrees at tt and slow), so one sense gives the trim.
     """
     runs = []
     for index, (curve, shift, k_hz) in enumerate(zip(los, shifts, k_los)):
         d = STEERED_SHARE * k_hz
         v = float(np.polyval(curve, 0.0)) + shift
-        for sense, offsets in ((1, (0.0, STEERED_STEP)), (-1, (STEERED_STEP, 0.0))):
-            stairs = Staircase(STEERED_NS)
-            stairs.add("vtune1", [float(np.polyval(curve, sense * d)) + shift] * 2)
-            stairs.add("vtune4", [float(np.polyval(curve, -sense * d)) + shift] * 2)
-            stairs.add("vtune_in", [v + inner + o for o in offsets])
-            name = f"steered_trim{index}{'p' if sense > 0 else 'n'}"
-            runs.append((name, "phase bench: steered inner trim", header, stairs))
-    steps, _ = side_by_side(env, runs)
+        stairs = Staircase(STEERED_NS)
+        stairs.add("vtune1", [float(np.polyval(curve, d)) + shift] * 2)
+        stairs.add("vtune4", [float(np.polyval(curve, -d)) + shift] * 2)
+        stairs.add("vtune_in", [v, v + STEERED_STEP])
+        runs.append((f"steered_trim{index}", "phase bench: steered inner trim", header, stairs))
+    steps, _ = run_all(env, runs, side_by_side)
 
     trims = []
     for index, k_hz in enumerate(k_los):
-        four = steps[4 * index : 4 * index + 4]
-        error = [(s.phases_deg[0] - s.phases_deg[2]) / 2 for s in four]
-        at_trim = (error[0] + error[3]) / 2
-        slope = ((error[1] + error[2]) / 2 - at_trim) / STEERED_STEP
+        at_trim, offset = ((s.phases_deg[0] - s.phases_deg[2]) / 2 for s in steps[2 * index : 2 * index + 2])
+        slope = (offset - at_trim) / STEERED_STEP
         if slope == 0:
             raise MeasureError(f"LO {index}: the inner input does not move the end phases when steered")
-        trims.append(inner - at_trim / slope)
-        phase = float(np.mean(np.abs(four[0].phases_deg)))
+        trims.append(-at_trim / slope)
+        phase = float(np.mean(np.abs(steps[2 * index].phases_deg)))
         say(
-            f"# LO {index}: at {STEERED_SHARE * k_hz / 1e6:.2f} MHz ({phase:.1f} deg) the zero-phase trim leaves "
+            f"# LO {index}: at {STEERED_SHARE * k_hz / 1e6:.2f} MHz ({phase:.1f} deg) no inner offset leaves "
             f"{at_trim:+.2f} deg, {slope * 1e-3:+.2f} deg/mV; steered trim {trims[-1] * 1e3:+.2f} mV"
         )
     return trims
 
 
-def calibration_key(header, netlist):
-    """Hash of the nominal header and the cells, less comments and the run's seed line.
+def calibrate(env, header):
+    """LO curves, shifts, coupling rates and the steered trims, at the nominal devices of header.
 
-    The cells of each bench open with a comment naming the bench, so the model bench finds
-    the phase bench's calibration of the same circuit.
+    Every run makes its own: a mismatch sample calibrates on its own nominal copy of the
+    header and reads nothing that another run made.
     """
-    text = re.sub(r"(?im)^(\*.*|\.option\s+seed\s*=.*)$", "", header.read_text())
-    text = re.sub(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*1\b", ".param MC_MM_SWITCH=0", text)
-    digest = hashlib.sha256(text.encode())
-    digest.update(re.sub(r"(?m)^\*.*$", "", netlist.read_text(errors="replace")).encode())
-    return digest.hexdigest()[:20]
+    side_by_side = not env.mismatch()
+    curves, chord, levels, freqs = find_lo(env, header)
+    print(f"# steepest 0.1 V chord of the tuning curve in the band: {chord / 1e9:.3f} GHz/V", flush=True)
+    k_los, shifts, found = probe_los(env, header, curves, side_by_side)
+    rates = " and ".join(f"{k / 1e6:.2f}" for k in k_los)
+    print(f"# coupling rate {rates} MHz at the two LOs", flush=True)
+    trims = steered_trim(env, header, curves, shifts, k_los, side_by_side)
+    return {
+        "curves": curves, "shifts": shifts, "k_los": k_los, "found": found, "trims": trims,
+        "chord": chord, "levels": levels, "freqs": freqs,
+    }
 
 
-def calibrate(env, header, store=None):
-    """LO curves, shifts, coupling rate and the steered trims, at the nominal devices.
+def steer(env, lo_index, sense, curve, shift, inner, k_hz, nominal=None):
+    """One staircase of end detuning in one sense: its step reports, amplitudes and log lines.
 
-    A mismatch sample keeps the nominal calibration, and so do the typical run and every
-    other sample of the same sign-off run. The first to need it makes it, and the others
-    wait for it and read it. It is kept in store, by default the bench's folder over the
-    runs, so it holds for this sign-off run only. The fields are those of the returned
-    dict: curves, shifts, inner, k_los (the coupling rate of each LO) and k_hz (the first
-    LO's), found, trims, chord, and the search staircase's levels and freqs.
+    The staircase is the nominal one unless env holds a mismatch sample, or as nominal says.
     """
-    store = store or env.folder.parent
-    store.mkdir(parents=True, exist_ok=True)
-    key = calibration_key(header, env.netlist)
-    path = store / f"calibration_{key}.json"
-    with open(store / f"calibration_{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            data = json.loads(path.read_text())
-            print(f"# calibration from {data['made_in']} ({path}):")
-            for line in data["log"]:
-                print(line)
-            data["curves"] = [np.array(c) for c in data["curves"]]
-            return data
-
-        log = []
-
-        def say(line):
-            print(line, flush=True)
-            log.append(line)
-
-        curves, chord, levels, freqs = find_lo(env, header)
-        say(f"# steepest 0.1 V chord of the tuning curve in the band: {chord / 1e9:.3f} GHz/V")
-        inner, k_los, shifts, found = trim(env, header, curves)
-        rates = " and ".join(f"{k / 1e6:.2f}" for k in k_los)
-        say(f"# inner trim at zero phase {inner * 1e3:+.2f} mV, coupling rate {rates} MHz at the two LOs")
-        trims = steered_trim(env, header, curves, shifts, inner, k_los, say)
-        data = {
-            "made_in": f"{env.folder.parent.name}/{env.folder.name}",
-            "log": log,
-            "curves": [list(map(float, c)) for c in curves],
-            "inner": inner,
-            "k_hz": k_los[0],
-            "k_los": k_los,
-            "shifts": [float(x) for x in shifts],
-            "found": [float(x) for x in found],
-            "trims": trims,
-            "chord": chord,
-            "levels": [float(x) for x in levels],
-            "freqs": [float(x) for x in freqs],
-        }
-        partial = path.with_suffix(".part")
-        partial.write_text(json.dumps(data))
-        partial.rename(path)
-        data["curves"] = [np.array(c) for c in curves]
-        return data
-
-
-def steer(env, lo_index, sense, curve, shift, inner, k_hz):
-    """One staircase of end detuning in one sense: its step reports, amplitudes and log lines."""
-    detunings = [sense * share * k_hz for share in SHARES]
+    nominal = not env.mismatch() if nominal is None else nominal
+    detunings = [sense * share * k_hz for share in shares(nominal)]
     v_common = float(np.polyval(curve, 0.0)) + shift
-    stairs = Staircase(STEER_NS)
+    stairs = Staircase(staircase_ns(len(detunings)))
     # positive detuning raises VCO 1 and lowers VCO 4 by the same frequency
     stairs.add("vtune1", [float(np.polyval(curve, d)) + shift for d in detunings])
     stairs.add("vtune4", [float(np.polyval(curve, -d)) + shift for d in detunings])
     stairs.add("vtune_in", [v_common + inner] * len(detunings))
     name = f"steer{lo_index}{'p' if sense > 0 else 'n'}"
-    goal = SPREAD_SPAN_DEG if env.mismatch() else SPAN_GOAL_DEG
+    goal = SPAN_GOAL_DEG if nominal else SPREAD_SPAN_DEG
 
     def go_on(steps):
         last = steps[-1]
@@ -297,42 +242,8 @@ def steer(env, lo_index, sense, curve, shift, inner, k_hz):
         f"phases {' '.join(f'{p:+.2f}' for p in s.phases_deg)} spread {s.spread_hz / 1e3:.1f} kHz"
         for d, s in zip(detunings, steps)
     ]
-    lines.append(f"# {name} stopped after {len(steps)} of {len(SHARES)} steps")
+    lines.append(f"# {name} stopped after {len(steps)} of {len(detunings)} steps")
     return steps, amplitudes, lines
-
-
-def shared_steer(env, store, lo_index, sense, curve, shift, inner, k_hz):
-    """steer() of a nominal run, kept in store for the other benches of this sign-off run.
-
-    The model bench steers the core on exactly the phase bench's first LO, so at the same
-    corner the two read one staircase, made by whichever comes first. A mismatch sample has
-    its own devices and always runs its own.
-    """
-    if env.mismatch():
-        return steer(env, lo_index, sense, curve, shift, inner, k_hz)
-    store.mkdir(parents=True, exist_ok=True)
-    name = f"steer_{calibration_key(env.header, env.netlist)}_{lo_index}{'p' if sense > 0 else 'n'}"
-    path = store / f"{name}.json"
-    with open(store / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if path.exists():
-            data = json.loads(path.read_text())
-            steps = [
-                measure.LockReport(**dict(step, freqs_hz=tuple(step["freqs_hz"]), phases_deg=tuple(step["phases_deg"])))
-                for step in data["steps"]
-            ]
-            return steps, data["amplitudes"], data["lines"] + [f"# staircase read from {data['made_in']} ({path.name})"]
-        steps, amplitudes, lines = steer(env, lo_index, sense, curve, shift, inner, k_hz)
-        data = {
-            "made_in": f"{env.folder.parent.name}/{env.folder.name}",
-            "steps": [dataclasses.asdict(step) for step in steps],
-            "amplitudes": [[float(a) for a in row] for row in amplitudes],
-            "lines": lines,
-        }
-        partial = path.with_suffix(".part")
-        partial.write_text(json.dumps(data))
-        partial.rename(path)
-        return steps, amplitudes, lines
 
 
 def amplitude_ratio(steps, amplitudes):
@@ -349,28 +260,30 @@ def amplitude_ratio(steps, amplitudes):
 
 def main():
     env = Environment()
-    nominal = env.nominal_header() if env.mismatch() else env.header
-    print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {env.mismatch()}")
+    sample = env.mismatch()
+    # the nominal staircase for a sample too, for a run outside sign-off (make sample-staircase)
+    full = not sample or "--nominal-staircase" in sys.argv[1:]
+    nominal = env.nominal_header() if sample else env.header
+    print(f"# phase bench at {env.corner}, cells from {env.netlist}, mismatch {sample}")
 
     calibration = calibrate(env, nominal)
     curves, shifts, trims, k_los = (calibration[key] for key in ("curves", "shifts", "trims", "k_los"))
 
     # The four staircases (two LOs, two senses) are independent once the calibration is
-    # made. A nominal run goes on to the lock edge, about twice as many steps as a mismatch
-    # sample, so it runs them side by side, each in a process of its own with its own
-    # folder and one ngspice thread. A sample runs them one after another. Side by side in
-    # every run, or two at a time in the nominal runs, the cores were only shared more
-    # thinly and the whole sign-off took longer (doc/failures.md, Benches).
+    # made. A nominal run goes on to the lock edge, about three times as many steps as a
+    # mismatch sample, so it runs them side by side, each in a process of its own with its
+    # own folder and one ngspice thread. A sample runs them one after another. Side by side
+    # in every run, or two at a time in the nominal runs, the cores were only shared more
+    # thinly and the whole sign-off took longer (design failure notes, Benches).
     jobs = {}
-    workers = 1 if env.mismatch() else 4
     sys.stdout.flush()  # or the forked workers would print it again when they end
-    with concurrent.futures.ProcessPoolExecutor(workers, mp_context=multiprocessing.get_context("fork")) as pool:
+    with concurrent.futures.ProcessPoolExecutor(1 if sample else 4, mp_context=multiprocessing.get_context("fork")) as pool:
         for index, (curve, shift) in enumerate(zip(curves, shifts)):
             for sense in (+1, -1):
-                jobs[index, sense] = pool.submit(shared_steer, env, env.folder.parent, index, sense, curve, shift, trims[index], k_los[index])
+                jobs[index, sense] = pool.submit(steer, env, index, sense, curve, shift, trims[index], k_los[index], full)
         runs = {key: job.result() for key, job in jobs.items()}
 
-    spans, spreads, ratios = [], [], []
+    spans, spreads, beyond, ratios = [], [], [], []
     for index, (curve, shift) in enumerate(zip(curves, shifts)):
         print(
             f"# LO {LO_HZ[index] / 1e9:.4f} GHz: search gave {calibration['found'][index] / 1e9:.4f} GHz, "
@@ -379,14 +292,24 @@ def main():
         )
         positive, amp_p, lines_p = runs[index, +1]
         negative, amp_n, lines_n = runs[index, -1]
-        print("\n".join(lines_p + lines_n))
-        result = measure.span_and_spread(positive, negative)
+        print("\n".join(lines_p + lines_n), flush=True)
+        try:
+            result = measure.span_and_spread(
+                positive, negative,
+                start_deg=SPREAD_FROM_DEG if full else None,
+                reach_deg=SPREAD_SPAN_DEG if sample else None,
+            )
+        except MeasureError as error:
+            who = f"mismatch sample {env.folder.name}" if sample else f"nominal run at {env.corner}"
+            raise MeasureError(f"{who}, LO {index} ({LO_HZ[index] / 1e9:.4f} GHz): {error}") from None
         print(
             f"# LO {index}: span {result.span_positive:+.2f} / {result.span_negative:+.2f} deg, "
-            f"spread {result.spread_deg:.2f} deg"
+            f"spread {result.spread_deg:.2f} deg up to the first step of 45 deg, "
+            f"{result.spread_beyond_deg:.2f} deg past it"
         )
         spans.append(result.span_deg)
         spreads.append(result.spread_deg)
+        beyond.append(result.spread_beyond_deg)
         ratios.append(max(amplitude_ratio(positive, amp_p), amplitude_ratio(negative, amp_n)))
 
     report("kvco_band_chord_ghz_v", calibration["chord"] / 1e9, 3)
@@ -395,6 +318,10 @@ def main():
     report("amplitude_ratio", max(ratios))
     report("span_deg", min(spans))
     report("spread_deg", max(spreads))
+    # printed for the datasheet and judged by no row: near the lock edge the middle link
+    # loses lock first
+    if full and not all(np.isnan(beyond)):
+        report("spread_past_45_deg", float(np.nanmax(beyond)))
 
 
 if __name__ == "__main__":

@@ -145,7 +145,7 @@ def model_edge(array, k_hz, sense):
 
 
 def sweep_range(env, calibration, tables, range_name, range_level):
-    k_hz = calibration["k_hz"]
+    k_hz = calibration["k_los"][LO_INDEX]
     curve = calibration["curves"][LO_INDEX]
     v_common = float(np.polyval(curve, 0.0)) + calibration["shifts"][LO_INDEX]
     values, _ = model.parameters(env, v_common, calibration["levels"], calibration["freqs"], range_level)
@@ -213,7 +213,7 @@ def main():
         raise MeasureError(f"{model.OSDI}: no such file; make model builds it")
     print(f"# sweep bench at {env.corner}, cells from {env.netlist}", flush=True)
 
-    calibration = phase.calibrate(env, env.header, store=env.folder.parent)
+    calibration = phase.calibrate(env, env.header)
     tables = Tables(env.folder, env.corner)
 
     # a range that fails leaves the other one to run, and the bench fails at the end
