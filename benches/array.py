@@ -49,6 +49,10 @@ RAMP_NS = 10
 RECORD_NS = 230
 POWER_NS = 50
 
+# coupler terminals: the tank nodes, the coarse gate line and the fine one
+TANKS = tuple(f"t{k}{side}" for k in range(1, 5) for side in "pn")
+GATES = ("vcg", "vcgf")
+
 
 def search(env):
     """Tuning curve near the LO and the phase of a small end-detuning probe."""
@@ -124,8 +128,9 @@ def main():
     stairs = Staircase([RECORD_NS])
     for name, level in tunings.items():
         stairs.add(name, [level])
-    deck = top_deck("array bench: lock from the supply ramp", env.header, env.netlist, stairs, ramp_ns=RAMP_NS)
-    t, outputs, supply = simulate_supply(env, "lock", deck)
+    nodes = TANKS + GATES
+    deck = top_deck("array bench: lock from the supply ramp", env.header, env.netlist, stairs, ramp_ns=RAMP_NS, nodes=nodes)
+    t, outputs, supply, voltages = simulate_supply(env, "lock", deck, nodes)
     lock = measure.lock_time(t, outputs, t_start=0.0)
     if lock is None:
         raise MeasureError("the array is not locked at the end of the record")
@@ -142,6 +147,17 @@ def main():
         report(f"phase_{k}{k + 1}_deg", phase)
     for k, swing in enumerate(swings, start=1):
         report(f"swing_{k}_v", swing)
+    # Coupler stress over the whole record, ramp included: every segment has its gate on vcg
+    # or vcgf and its source and drain on like tank nodes of neighbouring VCOs (the end
+    # dummies on one tank node).
+    tanks = np.array([voltages[node] for node in TANKS])
+    gate_peak = max(float(np.max(np.abs(tanks - voltages[gate]))) for gate in GATES)
+    neighbours = [(f"t{k}{side}", f"t{k + 1}{side}") for k in range(1, 4) for side in "pn"]
+    channel_peak = max(float(np.max(np.abs(voltages[a] - voltages[b]))) for a, b in neighbours)
+    report("vcg_v", float(np.mean(voltages["vcg"][settled])))
+    report("tank_peak_v", float(np.max(tanks)))
+    report("coupler_vg_peak_v", gate_peak)
+    report("coupler_vds_peak_v", channel_peak)
     report("lock_ns", lock * 1e9)
     report("swing_v", min(swings))
     report("power_mw", power * 1e3)

@@ -106,13 +106,14 @@ class Staircase:
         return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
 
 
-def top_deck(title, header, netlist, stairs, range_pwl="0", control=True, ramp_ns=0):
+def top_deck(title, header, netlist, stairs, range_pwl="0", control=True, ramp_ns=0, nodes=()):
     """An ngspice deck of ewa_top on its bench sources, loads and kicks.
 
     Without control the deck holds no analysis, for simulate_steps to run it. With ramp_ns
     the supply, the reference and the tuning inputs rise together from 0 over that time, to
     the single step of stairs, the kicks follow the ramp and the supply current is written
-    beside the outputs as 'supply'.
+    beside the outputs as 'supply'. The voltages of the internal nets in nodes (t1p, vcg)
+    are written beside them under their own names.
     """
     if ramp_ns:
         if len(stairs.durations) != 1:
@@ -132,11 +133,17 @@ def top_deck(title, header, netlist, stairs, range_pwl="0", control=True, ramp_n
         f"XCL{k}{s} out{k}{s} 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66" for k in range(1, 5) for s in "pn"
     )
     saves = "v(out1p) v(out1n) v(out2p) v(out2n) v(out3p) v(out3n) v(out4p) v(out4n)" + (" i(vdd)" if ramp_ns else "")
+    saves += "".join(f" v(xdut.{node})" for node in nodes)
     analysis = ""
     if control:
         analysis = CONTROL.format(stop=stairs.stop() * 1e9)
+        written = "out1 out2 out3 out4"
+        lets = [f"let {node} = v(xdut.{node})" for node in nodes]
         if ramp_ns:
-            analysis = analysis.replace("wrdata waves.txt out1 out2 out3 out4", "let supply = -i(vdd)\nwrdata waves.txt out1 out2 out3 out4 supply")
+            lets.append("let supply = -i(vdd)")
+            written += " supply"
+        written += "".join(f" {node}" for node in nodes)
+        analysis = analysis.replace("wrdata waves.txt out1 out2 out3 out4", "\n".join(lets + [f"wrdata waves.txt {written}"]))
     return f"""* {title}
 .include {header}
 .include {netlist}
@@ -315,10 +322,11 @@ def simulate_steps(env, name, deck, stairs, go_on):
         (folder / "run.log").write_text("".join(line + "\n" for line in spice.lines))
 
 
-def simulate_supply(env, name, deck):
-    """Runs a deck from top_deck with a supply ramp: (t, [out1..out4], supply current)."""
+def simulate_supply(env, name, deck, nodes=()):
+    """Runs a deck from top_deck with a supply ramp: (t, [out1..out4], supply current, {node: v})."""
     t, outputs = simulate(env, name, deck)
     _, columns = wave.read_wrdata(env.folder / name / "waves.txt")
-    if "supply" not in columns:
-        raise MeasureError(f"{name}: the run wrote no supply current")
-    return t, outputs, columns["supply"]
+    for column in ("supply",) + tuple(nodes):
+        if column not in columns:
+            raise MeasureError(f"{name}: the run wrote no {column}")
+    return t, outputs, columns["supply"], {node: columns[node] for node in nodes}
