@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all setup build layout model plot test unit signoff demo crossings vco-mismatch \
 	sweep sweep-lock sweep-phase sweep-run sweep-tuning sweep-lock-transient sweep-phase-noise \
-	datasheet-data datasheet-plots span-attempts clean
+	datasheet-data datasheet-plots span-attempts sample-staircase clean
 
 all: test
 
@@ -74,6 +74,14 @@ MISMATCH_RUN = signoff sim sweeps/vco_mismatch.toml vco_mismatch --samples 30 -j
 vco-mismatch: build
 	status=0; $(MISMATCH_RUN) || status=$$?; \
 	$(PYTHON) sweeps/record_mismatch.py build/vco_mismatch results/vco_mismatch.csv "make vco-mismatch ($(MISMATCH_RUN))" || exit 1; \
+	exit $$status
+
+# three typical mismatch samples of the phase bench on the nominal staircase, from about 12
+# degrees, outside CI; the table is written even when a sample fails, and the run's status is kept
+SAMPLE_RUN = signoff sim sweeps/sample_staircase.toml sample_staircase --corner tt --samples 3 -j 3 --out build/sample_staircase
+sample-staircase: build
+	status=0; $(SAMPLE_RUN) || status=$$?; \
+	$(PYTHON) sweeps/record_sample_staircase.py build/sample_staircase results/sample_staircase.csv "make sample-staircase ($(SAMPLE_RUN))" || exit 1; \
 	exit $$status
 
 # Datasheet data, outside CI. Each target keeps derived curves only, with the command and
