@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Mismatch bench figures: VCO-to-VCO frequency offset and AM-to-FM of two VCOs on one bias."""
+"""Mismatch bench figures: frequency difference and AM-to-FM of two VCOs on one bias."""
 
 import math
 import os
@@ -36,8 +36,10 @@ def main():
         slopes.append((f_up - f_down) / (a_up - a_down))
         print(f"# VCO {'AB'[k]}: {a_down:.4f} to {a_up:.4f} V moves it {(f_up - f_down) / 1e6:+.3f} MHz")
 
-    # half the difference over sqrt(2) has the sigma of one VCO against the mean
+    # The difference fa - fb carries the sigma from VCO to VCO. Over sqrt(2) it has the sigma
+    # of one VCO, which offset_mhz keeps.
     print(f"freq_a_mhz = {fa / 1e6:.4f}")
+    print(f"difference_mhz = {(fa - fb) / 1e6:.4f}")
     print(f"offset_mhz = {(fa - fb) / math.sqrt(2) / 1e6:.4f}")
     print(f"am_fm_mhz_v = {max(abs(s) for s in slopes) / 1e6:.2f}")
 

@@ -8,7 +8,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from eiswave import MeasureError, bench, record  # noqa: E402
 
-NAMES = ["freq_a_mhz", "offset_mhz", "am_fm_mhz_v"]
+NAMES = ["freq_a_mhz", "difference_mhz", "offset_mhz", "am_fm_mhz_v"]
 
 
 def main():
@@ -21,11 +21,13 @@ def main():
         f"made by: {command}",
         f"commit: {record.git_commit()}",
         f"{len(rows)} mismatch samples",
+        "difference_mhz is fa - fb, whose sigma is the sigma from VCO to VCO (row vco_frequency_sigma)",
+        "offset_mhz is (fa - fb) / sqrt(2), whose sigma is that of one VCO",
     ]
     sigmas = record.write_table(table, rows, NAMES, notes)
     worst_am_fm = max(abs(figures["am_fm_mhz_v"]) for _, figures in rows)
-    print(f"{table}: {len(rows)} samples, VCO-to-VCO frequency sigma {sigmas['offset_mhz']:.4f} MHz, "
-          f"largest AM-to-FM {worst_am_fm:.1f} MHz/V")
+    print(f"{table}: {len(rows)} samples, frequency sigma {sigmas['difference_mhz']:.4f} MHz from VCO to VCO "
+          f"and {sigmas['offset_mhz']:.4f} MHz of one VCO, largest AM-to-FM {worst_am_fm:.1f} MHz/V")
 
 
 if __name__ == "__main__":
