@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, and row 31 from the crossings of the specification's ranges. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, and row 31 from the crossings of the specification's ranges. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465, except where rows 4 and 6 name a later run; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -30,8 +30,8 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 4
      - A fixed 0.4 V varactor gate bias puts the C-V edge near 1.5 V at slow and cold, so the low end of the band is lost.
      - high
-     - Gate biases hang from a pfet diode under vdd (vbg1 about vdd - 1.45 V, vbg2 about 0.05 V), so the C-V edges follow the supply. The free-running range covers 2.02 to 2.66 GHz at slow.
-     - tuning bench at every corner
+     - The varactors are three sub-banks with their gates on vss, vbg1 and vbg2 (row 18). A 3:2:3 divider of 300 ohm units from vdd puts vbg1 at 3/8 and vbg2 at 5/8 of the supply, so the C-V steps follow the supply. The divider carries 2.25 mA to keep both taps near 200 ohm, and the power-up sinks pull the taps back down after the supply ramp (rows 11 and 30). With every tuning input at the supply and at 0 V, all four VCOs of the extracted core cover 2.229 to 2.682 GHz at tt, 2.266 to 2.642 GHz at slow and 2.234 to 2.714 GHz at fast (`.ci/run` on a clean clone of commit ecc567e). At the crossing of ss, 1.62 V and -40 C with resistors and capacitors low the bottom of the band reads 2.3633 GHz against at most 2.30 (extracted core, make crossings of commit 3771b47), and that crossing stays on the pending list.
+     - tuning bench at every corner, make crossings
    * - 5
      - The varactor gate-feed resistors frequency-modulate the VCO.
      - medium
@@ -40,32 +40,32 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 6
      - Coupling loss lowers the inner amplitudes at large phase, which spreads the phases in a way the inner trim cannot remove.
      - high
-     - Weak coarse coupling against the tank, and the phase bench prints the end-to-inner amplitude ratio near 45 degrees (1.07). A 5% larger inner tail made the spread worse, as the design failure notes record, so the tails are equal. The spread misses its limit at slow and stays on the pending list.
-     - phase bench (amplitude_ratio)
+     - Weak coarse coupling against the tank, and equal tails. The phase bench prints the end-to-inner amplitude ratio near 45 degrees (1.07 on the schematic in the run of commit 1d68465). A 5% larger inner tail made the spread worse, as the design failure notes record. The inner offset that the coupler loading leaves near 45 degrees is taken up by trimming each LO at 0.69 of its own coupling rate, one value per corner and LO (row 26). The spread is met at every corner, 1.66 / 2.61 / 1.81 degrees at tt / slow / fast against at most 5 (extracted core, `.ci/run` on a clean clone of commit ecc567e).
+     - phase bench (amplitude_ratio, phase_spread)
    * - 7
      - VCO-to-VCO mismatch can push the worst of ten samples past 8 degrees of spread.
      - medium
-     - Mismatch samples keep the nominal trim. On the extracted core the worst of ten samples reads 5.99 degrees (row 26). The single-VCO mismatch run (30 samples of two VCOs on one bias block, outside CI) gives the VCO-to-VCO frequency sigma and the AM-to-FM; results/vco_mismatch.csv holds it with its command and commit.
+     - Mismatch samples keep the nominal trim. On the extracted core the worst of ten samples reads 6.61 degrees against at most 8 (row 26, `.ci/run` on clean clones of commits ecc567e and ee931ba). The single-VCO mismatch run (30 samples of two schematic VCOs with ewa_vco_wiring on one bias block, outside CI) judges the VCO-to-VCO frequency sigma, the sigma of fa - fb, against the plan's target of at most 0.3 MHz. It reads 0.252 MHz, which is 0.178 MHz for one VCO, and the largest AM-to-FM is 14.3 MHz/V (make vco-mismatch on commit f5d4c03 with the bench's difference figure added). results/vco_mismatch.csv holds the samples with the command and commit.
      - phase bench, 10 samples at typical; make vco-mismatch
    * - 8
      - The coupler is partly off at the tank's negative peaks, so a model with its DC resistance errs by several degrees.
      - medium
-     - Confirmed on one-off schematic decks while designing: the coarse coupler pulls like about twice its DC resistance. The phase bench measures the coupling rate at the tank amplitude. The model is not built yet.
-     - phase bench (coupling figure); model bench, not built
+     - Confirmed on one-off schematic decks while designing, where a 6.4/0.15 coarse segment pulled like about twice its DC resistance (Design failures, Coupling). The coarse segment is now 10/0.15, and the phase bench measures the coupling rate at the tank amplitude. The model (model/ewa_array.va, fitted and run by the model bench) does not use the DC resistance. Its coupler is a triode channel fitted over the tank's own swing (row 27), and at tt the model agrees with the extracted core within 4.62 degrees of adjacent phase against at most 5 (model_agreement, `.ci/run` on a clean clone of commit ecc567e, row 29).
+     - phase bench (coupling figure), model bench (model_agreement)
    * - 9
      - The CPU budget left out the extracted core and the planted faults.
      - low
-     - The phase bench runs about 3.6 us of transient for each corner and sample. The whole sign-off took 33 minutes on 8 cores, which the README records.
+     - The verification page gives the CPU time of one run of every bench, most of them on the extracted core, and the wall time of every CI run, which holds the drawn core's configuration and the planted faults (Verification, CPU and wall time). `.ci/run` on a clean clone of commit ee931ba took 42.6 minutes of wall time and 287 CPU minutes on 8 cores, so the CI's aim of 30 minutes is not met on this machine.
      - CI run
    * - 10
      - At the fast corner the "off" couplers of the tuning bench conduct at the tank peaks through forward body bias.
      - low
-     - Accepted. The tuning bench holds vcg and vcgf at vdd, and the range still has more than 100 MHz of margin at fast.
+     - Accepted. The tuning bench holds vcg and vcgf at vdd. At fast the extracted core reads 2.234 GHz with the tuning at the supply against at most 2.30, 66 MHz of margin, and 2.714 GHz at 0 V against at least 2.60 (`.ci/run` on a clean clone of commit ecc567e).
      - tuning bench
    * - 11
      - With a 1 Mohm gate feed the varactor gates settle in microseconds, so the array locks at the wrong frequency and the phase bench's steps act only partly.
      - high
-     - 1.2 kohm feed, about 6 ns. A self-releasing power-up sink on vbg1 brings the gate biases back within 2 mV about 50 ns after a 10 ns ramp (one-off schematic decks of ewa_bias with four VCO loads). Lock time also requires the frequency to be within 1 MHz of its final value. With the Miller capacitors of row 30 the taps come within 2 mV when hold falls, at 47 / 60 / 42 ns at tt / slow / fast.
+     - 1.2 kohm feed, about 6 ns. The supply ramp lifts every varactor gate through its MIMs, and the charge comes back through the feeds into the taps of the gate-bias divider (row 4). While hold is high after a fast ramp, an OTA drives an nfet power-up sink on each of vbg1 and vbg2 until the tap sits on a quiet copy of the divider, and then the OTAs and sinks are off and carry no current. Each sink has a 0.1 pF Miller capacitor from its tap to its gate (row 30). The taps come within 2 mV of their final value when hold falls, at 47 / 60 / 42 ns at tt / slow / fast (schematic ewa_bias on the extracted core, signoff sim of commit 837022d, read from the bias_startup record). Lock time also requires the frequency to be within 1 MHz of its final value.
      - array bench, tests of eiswave.measure (common drift)
    * - 12
      - With nominal VCOs on one tuning voltage, the array bench passes even with the couplers off.
@@ -75,8 +75,8 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 13
      - The varactor model has no channel resistance, so every bench prints a lossless varactor.
      - medium
-     - Varactor length is 0.25 um. The startup and phase_noise benches add the channel loss, L / (12 W mu Cox Vov) at 0.3 V of overdrive, as a tank conductance.
-     - startup and phase_noise benches
+     - The fingers are 5/0.15 um, because the shorter channel puts the C-V step lower in vtune, which the slow corner needs. Every bench that simulates a tank places ewa_varloss across it (row 19). That one resistor stands for the channel, L / (12 W mu Cox Vov) at 0.3 V of overdrive, and for the poly gate line of the fingers, which are contacted at both ends. Every finger is taken as inverted at 2.44 GHz, so the loss is a bound.
+     - every bench with a tank (ewa_varloss), startup and phase_noise benches
    * - 14
      - Steering judged at a fixed tuning voltage misses the AM-to-FM at the receiver's band edges.
      - medium
@@ -95,12 +95,12 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 17
      - Bias start-up used a third of the lock budget: the tails reached full current only near 55 ns at tt.
      - medium
-     - Self-releasing kicks in the mirror bank and the replica, a stronger pfet reference and cascode bias. The drawn core first added about 0.23 pF of wiring to vcg, much of it coupled to vcgf and vdd, and vcg then settled by 41 to 52 ns. vcg now runs on its own m4 bus with vss shields beside the gate lines. On the extracted core every mirror output is within 2% by 22.6 / 25.9 / 21.8 ns and vcg by 24.8 / 29.5 / 28.6 ns at tt / slow / fast (make signoff of commit 0ecc226), against the project's own row of 30 ns, and the array locks 95 to 105 ns after the start of the ramp.
+     - Self-releasing kicks in the mirror bank and the replica, a stronger pfet reference and cascode bias. The drawn core first added about 0.23 pF of wiring to vcg, much of it coupled to vcgf and vdd, and vcg then settled by 41 to 52 ns. vcg now runs on its own m4 bus with vss shields beside the gate lines. On the extracted core every mirror output is within 2% by 22.6 / 25.9 / 21.8 ns and vcg by 24.8 / 29.5 / 28.6 ns at tt / slow / fast (make signoff of commit 0ecc226), against the project's own row of 30 ns. The array locks 90 / 95 / 90 ns after the start of the ramp at tt / slow / fast (extracted core, `.ci/run` on a clean clone of commit ecc567e).
      - bias_startup bench (row bias_startup_time), array bench
    * - 18
      - Phase noise misses through FM: the two staggered banks leave a peaked C-V, with a Kvco of 0.78 to 1.04 GHz/V at the LO at slow against an average of 0.36 GHz/V, and the range has 140 to 280 MHz of surplus at its low end.
      - high
-     - Three sub-banks of 5/0.15 fingers with their gates on vss, 3/8 and 5/8 of the supply (a resistor divider with 200 ohm taps), each with its own MIM ratio, and fixed MIMs sized with the layout's capacitance. The peak in-band Kvco is 0.415 GHz/V at slow, 85 C, and the extracted core tunes 2.238 to 2.698, 2.276 to 2.657 and 2.244 to 2.732 GHz at tt, slow and fast. The estimate is -114.0 dBc/Hz: Leeson part -117.5, FM of the tuning source -122.9, of the gate feeds -119.3 and of the gate bias -123.1, each printed as its own figure (make signoff of commit 0ecc226).
+     - Three sub-banks of 5/0.15 fingers with their gates on vss, 3/8 and 5/8 of the supply (a resistor divider with 200 ohm taps), each with its own MIM ratio, and fixed MIMs sized with the layout's capacitance. With the 72/0.15 pair the peak in-band Kvco is 0.400 GHz/V at slow, 85 C (schematic VCO with ewa_vco_wiring), and the extracted core tunes 2.229 to 2.682, 2.266 to 2.642 and 2.234 to 2.714 GHz at tt, slow and fast. The estimate is -114.05 dBc/Hz. Its Leeson part is -117.2, and the FM terms are -123.2 for the tuning source, -119.6 for the gate feeds and -123.4 for the gate bias, each printed as its own figure (`.ci/run` on a clean clone of commit ecc567e).
      - phase_noise and tuning benches
    * - 19
      - The varactor channel loss was added only to the startup and phase_noise figures, so the array, phase and range benches ran lossless varactors.
@@ -115,8 +115,8 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 21
      - The CPU budget counted 16 CPU minutes a run for the extracted phase bench, 32 minutes of wall time for its two waves alone, and left out the drawn core's configuration, the new array bench and any crossing kept as a row.
      - high
-     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The typical run and the ten samples share one nominal calibration within a sign-off run, the nominal runs run their four staircases side by side, and the two configurations run side by side. The README records each bench's CPU minutes; CI on a clean clone of commit f97d609 took 26.4 minutes on 8 cores.
-     - CI wall time in the README
+     - One extracted phase run at tt was measured at 12.5 CPU minutes, about 2 of them the sign-off command's own check of the extraction (scratch build, 12 x 12 um fixed MIMs). Runs stop at their first unlocked step, samples at 45 degrees, the first step starts at 0.60 of the coupling rate, and the array runs use KLU. The typical run and the ten samples share one nominal calibration within a sign-off run, the nominal runs run their four staircases side by side, and the two configurations run side by side. The verification page gives each bench's CPU minutes and every CI run (Verification, CPU and wall time). The last, `.ci/run` on a clean clone of commit ee931ba, took 42.6 minutes of wall time on 8 cores, so the CI's aim of 30 minutes is not met on this machine.
+     - CI wall time (Verification, CPU and wall time)
    * - 22
      - Faster settling by stronger coupling doubles the inner-tank coupling loss, raises the end-to-inner amplitude ratio from 1.07 to about 1.13 and the spread with it.
      - medium
@@ -145,17 +145,17 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 27
      - The plan takes the coupling resistance for the model from the coupler's DC value. A coupler that turns off near the negative peaks of the tank swing would pull like a larger resistance, and a linear resistor at the DC value would not agree with the core.
      - medium
-     - The model's coupler is a triode channel, i = F(v_from) - F(v_to) with F = beta/2 q^2 and q = 2 s ln(1 + exp((v - v0) / 2s)), fitted to the coupler's conductance against the voltage of both its ends over the tank's own swing. At tt the channel reads 974 ohm with both ends at vdd and 908 ohm averaged over the swing of 0.32 V a side (v0 = 1.54 V, so it stays on over the whole cycle), and the model reads 910 ohm. The model bench prints both.
+     - The model's coupler is a triode channel, i = F(v_from) - F(v_to) with F = beta/2 q^2 and q = 2 s ln(1 + exp((v - v0) / 2s)), fitted to the coupler's conductance against the voltage of both its ends over the tank's own swing. At tt the channel read 974 ohm with both ends at vdd and 908 ohm averaged over the swing of 0.32 V a side (v0 = 1.54 V, so it stays on over the whole cycle), and the model read 910 ohm (model bench in a development run while the model was built, with the 56/0.15 pair of that time). The model bench prints both. With the 72/0.15 pair the fit gives v0 = 1.541 V at tt (`.ci/run` on a clean clone of commit ecc567e).
      - model bench (coupler_r_dc_ohm, coupler_r_swing_ohm)
    * - 28
      - The pair's cubic fitted over the whole sweep would set the model's amplitude by the sweep's range, not by the tank.
      - medium
-     - a and b are fitted over one cycle at the amplitude where the pair's describing function cancels the loaded tank's G from AC, so the fit matches the fundamental there. The model's amplitude is 0.648 V against the core's 0.672 V (tank 2, transient at the calibration point, dev run at tt).
+     - a and b are fitted over one cycle at the amplitude where the pair's describing function cancels the loaded tank's G from AC, so the fit matches the fundamental there. The model's amplitude at tt is 0.651 V (model card of the model bench in `.ci/run` on a clean clone of commit ecc567e). The core's own amplitude at the calibration point is not in that run's records. In a development run at tt with the 56/0.15 pair of that time it read 0.672 V (tank 2, transient) against 0.648 V in the model.
      - model bench (amplitude_v), tests of eiswave.vdp
    * - 29
-     - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.6 degrees at 56 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees in an earlier run). The specification's limit is 5 degrees.
+     - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.6 degrees at 56 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees in the development runs on the sign-off netlist of commit 0ecc226, Design failures, Model). The specification's limit is 5 degrees.
      - medium
-     - No fix. Three drives of the model were tried (doc/failures.md, Model). The bench gives the model exactly the core's tuning voltages and reads 4.62 degrees (`.ci/run` on a clean clone of commit ecc567e). A larger swing widens the gap: with 120 uA tails (0.78 V in the model) it read 5.81 degrees, which is why row 31 widens the pair instead. The cause in the core that holds phi23 down is not found yet.
+     - No fix. Three drives of the model were tried (Design failures, Model). The bench gives the model exactly the core's tuning voltages and reads 4.62 degrees (`.ci/run` on a clean clone of commit ecc567e). A larger swing widens the gap: with 120 uA tails (0.78 V in the model) it read 5.81 degrees, which is why row 31 widens the pair instead. The cause in the core that holds phi23 down is not found yet.
      - model bench (model_agreement)
    * - 30
      - The power-up sinks on vbg1 and vbg2 are loops that had not been shown stable. Each OTA drove only its sink's gate, so it reached several GHz of gain-bandwidth and each loop crossed over at 340 to 540 MHz among the mirror poles. With hold high and 30 uA to 3 mA of sink current, the worst phase margin was 15.0 / -2.9 / 19.0 deg for vbg1 and -6.9 / -9.6 / -3.0 deg for vbg2 at tt / slow / fast, and a 100 uA load step at 1 mA grew into a sustained oscillation. In the power-up transient the taps crossed their held value 9 to 13 times before settling.

@@ -32,11 +32,13 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 ## Bias
 
-**vbg from a mirrored sink was noisy.** A pfet diode on a mirrored nfet sink gave 30 to 42 nV/rtHz on vbg1 at 1 MHz. The diode now sits on a res_high_po string, which gives 3.5 to 4.8 nV/rtHz. vbg2 then tracks the supply only weakly (0.030 V at slow, 1.62 V and 0.068 V at fast, 1.98 V).
+**vbg from a mirrored sink was noisy.** The first gate bias hung vbg1 from a pfet diode on a mirrored nfet sink, which gave 30 to 42 nV/rtHz on vbg1 at 1 MHz. Moving the diode onto a res_high_po string brought that to 3.5 to 4.8 nV/rtHz, but vbg2 then tracked the supply only weakly (0.030 V at slow, 1.62 V and 0.068 V at fast, 1.98 V). Both went when the varactors became three sub-banks. ewa_bias now sets the gate biases with a 3:2:3 divider of 300 ohm units from vdd, which puts vbg1 at 3/8 and vbg2 at 5/8 of the supply, so both follow it. The divider carries 2.25 mA to keep both taps near 200 ohm, and their noise is 2.08 and 2.39 nV/rtHz at 1 MHz at the slow corner and 85 C (phase_noise bench on the schematic VCO, make sweep-phase-noise of commit ee931ba).
 
-**Array bench never locked at 24 mV of end detuning.** At the steering centre (1.1 V) the tuning slope is near 1 GHz/V, so 24 mV put the array at 64 degrees, at its lock edge, and the last window was not locked. The bench now detunes by 17 mV, about 34 degrees at typical and 50 at slow.
+**Array bench never locked at 24 mV of end detuning.** At the steering centre of that time (1.1 V) the tuning slope was near 1 GHz/V, so 24 mV put the array at 64 degrees, at its lock edge, and the last window was not locked. The bench then detuned by 17 mV, about 34 degrees at typical and 50 at slow. It now finds the common tuning for 2.44 GHz at each corner, probes the coupling and aims two steps at 45 degrees (Design review, row 16).
 
-**vbg took 200 ns to recover from the supply ramp.** The ramp lifts every varactor gate through its MIMs, and about 65 pC comes back through the gate feeds into vbg1 and vbg2. The pfet diode cannot sink it, so the string alone took about 200 ns, and the whole array drifted by 100 MHz meanwhile (array bench, lock time 220 ns at typical). The string now runs at about 1 mA, and a flipped voltage follower holds vbg1 on a copy of the string for 20 to 40 ns after a fast ramp, then switches off. vbg settles within 2 mV about 50 ns after the ramp, and the lock time at typical is 145 ns. On the way there, a plain ramp-driven pull-down released at a time that moved with the RC corner, the first follower sensed vbg1 itself and cut off while vbg1 was lifted, and its release put a -60 mV spike on vbg1; the copy string, its own diode and an ordered release fixed each. At slow, 1.62 V, 85 C, which is not a sign-off corner, vbg2 still takes 55 ns.
+**vbg took 200 ns to recover from the supply ramp.** The ramp lifts every varactor gate through its MIMs, and about 65 pC came back through the gate feeds into vbg1 and vbg2. The pfet diode of the string bias could not sink it, so the string alone took about 200 ns, and the whole array drifted by 100 MHz meanwhile (array bench, lock time 220 ns at typical). The string was then run at about 1 mA, and a flipped voltage follower held vbg1 on a copy of the string for 20 to 40 ns after a fast ramp and then switched off. vbg settled within 2 mV about 50 ns after the ramp, and the lock time at typical was 145 ns. On the way there, a plain ramp-driven pull-down released at a time that moved with the RC corner, the first follower sensed vbg1 itself and cut off while vbg1 was lifted, and its release put a -60 mV spike on vbg1. The copy string, its own diode and an ordered release fixed each. At slow, 1.62 V, 85 C, which is not a sign-off corner, vbg2 still took 55 ns.
+
+The string, its diode and the follower were replaced together with the 3:2:3 divider of the first entry. While hold is high after a fast ramp, an OTA now drives an nfet power-up sink on each of vbg1 and vbg2 until the tap sits on a quiet copy of the divider, and then the OTAs and sinks are off and carry no current. With the Miller capacitors that made those loops stable (see Model) the taps come within 2 mV of their final value when hold falls, at 47 / 60 / 42 ns at tt / slow / fast (schematic ewa_bias on the extracted core, signoff sim of commit 837022d). The array then locks in 90 / 95 / 90 ns (extracted core, `.ci/run` on a clean clone of commit ecc567e).
 
 **Mirror outputs moved 3.8% over the supply.** The plain nfet mirror's drain follows vdd. An nfet cascode with its own resistor-fed bias brought this to 0.3%, and the reference unit got its own cascode so both units see the same drain voltage.
 
@@ -85,6 +87,10 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Two staircases at a time and two more cores made the sign-off slower.** The mismatch samples hold a core of the sign-off command's while they wait for the nominal calibration, and the nominal runs were taken to be the long pole, so one run gave the whole-circuit configuration 10 cores of the machine's 8 and ran each nominal run's staircases two at a time. `.ci/run` on a clean clone then took 45.3 minutes and 285 CPU minutes (commit ecc567e), against 37.8 minutes and 231 CPU minutes with 8 cores and four at a time (commit 1b21fb3). Seven samples started together, and 13 ngspice processes on 8 cores ran each 3.7 times slower than one alone. Eight copies of one 20 ns transient of the whole array (the phase bench's steering deck with its extracted core, `ngspice -b` under time(1) in a scratch folder, a one-off timing that no make target repeats), side by side on an idle machine, each took 1.67 times the CPU time of a single copy, so the machine gives less than five cores' worth of ngspice when every core is busy. Both settings went back.
 
 **Three recorders could not run.** sweeps/record_lock.py, record_phase_noise.py and record_tuning.py still imported commit() from record_mismatch.py after commit 385d465 had moved it to eiswave.record, so `make datasheet-data` would have stopped with an ImportError before writing its tables. The tables then in results/ were recorded at commit 6d93c51, before the move. The recorders now call record.git_commit() and share one CSV writer.
+
+**The spread from 12 degrees nearly fills its limit at slow.** Read from about 37 degrees, as the staircase started before, the spread at slow was 2.61 degrees. With the nominal staircase now starting at 0.20 of the coupling rate it reads 4.74 degrees at slow, 2.4835 GHz, on the first step (9.46, 11.39 and 14.19 degrees), against at most 5 (`signoff sim signoff/eiswave.toml phase --corner slow --samples 0`, extracted core, in a development copy of this change with the calibration of 1.7 us). The trim made near 47 degrees leaves (phi12 - phi34) / 2 at -2.4 degrees near 11 degrees there, because the zero-phase trim (+4.5 mV) and the steered one (-2.0 mV) lie 6.5 mV apart at 0.54 deg/mV. A trim at 0.45 of the coupling rate (27 degrees), which splits that error between the two ends of the span, made it worse: 5.12 degrees at slow, 2.4835 GHz, now on the steps past 45 degrees, against 2.92 / 1.91 degrees at fast / tt (same run at the three corners). The trim stays at 0.69.
+
+**Shorter probe steps moved the coupling rate.** A cheaper calibration with 90 and 70 ns in place of 100 and 100 ns in the two probe runs moved the coupling rate at slow from 28.74 to 28.88 MHz, which moves every step of the staircase with it, and the last locked step of the negative sense at 2.400 GHz fell from -57.84 to -53.54 degrees. The probe runs stay at 100 ns. With the probes unchanged, a search of eight levels from 0.8 V (ten from 0.6 V before) and steered-trim steps of 120 and 80 ns (150 and 100 ns before) gave the same figures within 0.03 degrees at tt and slow (span 54.46 / 57.50 against 54.47 / 57.50 degrees, spread 2.747 / 4.721 against 2.772 / 4.74 degrees), and one steered run a LO in place of one a sense gave them within another 0.03 degrees (54.45 / 57.50 and 2.732 / 4.691 degrees), because the two senses' errors differed by at most 0.034 degrees. All are `signoff sim signoff/eiswave.toml phase --corner tt,slow --samples 0` in development copies of this change, extracted core. The calibration simulates 1.06 us of the whole array in place of 1.9 us.
 
 ## Layout and extraction
 
