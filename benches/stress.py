@@ -67,7 +67,7 @@ def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     bench.print_core_netlist(folder, "ewa_vco")
     vdd = float(os.environ["SIGNOFF_VDD"])
-    runs = {tuning: peaks(folder / f"stress_{tuning}.txt", float(tuning) * vdd) for tuning in TUNINGS}
+    runs = {tuning: peaks(folder / f"stress_{tuning}", float(tuning) * vdd) for tuning in TUNINGS}
 
     worst = {}
     for name in runs[TUNINGS[0]]:

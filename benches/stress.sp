@@ -67,7 +67,7 @@ foreach tf 0 1
   let gbn = v(xvco.gbn)
   let gcp = v(xvco.gcp)
   let gcn = v(xvco.gcn)
-  wrdata stress_$tf.txt tp tn tail ivco vtune vdd outp outn ibuf vcg vcgf gap gan gbp gbn gcp gcn
+  wrdata stress_$tf tp tn tail ivco vtune vdd outp outn ibuf vcg vcgf gap gan gbp gbn gcp gcn
 end
 .endc
 .end
