@@ -26,13 +26,14 @@ XMT tail ibias vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.5 nf=30 ad=17.4 as=18.5
 * bank A, gates on vbg0
 * The gates sit at 1/8 of vdd, not on vss, because with vtune at the supply and the gates
 * on vss the oxide sees 1.98 V DC at fast plus the gate swing. MIM close to the varactor's
-* inverted capacitance keeps that swing small.
+* inverted capacitance keeps that swing small. The MIMs are 22.5 um, not 22, to win back the
+* rise in f_low that the higher gate bias gives at ss with low passives.
 XVAP vtune gap vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=212 mult=212
 XVAN vtune gan vtune vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 m=212 mult=212
-XCAP1 tp gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCAP2 tp gap sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCAN1 tn gan sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XCAN2 tn gan sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XCAP1 tp gap sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCAP2 tp gap sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCAN1 tn gan sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
+XCAN2 tn gan sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5
 XRAP gap vbg0 vss sky130_fd_pr__res_high_po_1p41 l=4
 XRAN gan vbg0 vss sky130_fd_pr__res_high_po_1p41 l=4
 
