@@ -16,6 +16,10 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Start-up margin under 2 at the hot crossings.** Heat lowers the 56/0.15 pair's gm and the tank's Rp together, so gm Rp / 2 fell to 1.873 to 1.953 at the three hot crossings (startup bench, schematic VCO, make crossings of commit 7c1210f). The pair is now 72/0.15, which gives 2.069 to 2.185 there (make crossings of commit 3771b47) and keeps the swing, and so the model's agreement, where it was (design review, row 31).
 
+**Bank A's gate oxide above its rating at fast.** Bank A's gate feeds went to vss while its source and drain follow the tuning input. With the tuning input at the supply the oxide held the whole supply plus the gate swing that the tank couples through the MIM, 2.147 V peak at fast and 2.151 V at fast, -40 C, against the 1.98 V rating (stress bench on the schematic VCO with ewa_vco_wiring, `signoff sim signoff/eiswave.toml stress --corner fast --at temp=85` and `--at temp=-40` of commit d01d4e1). Every other device class peaked at 1.53 V or less. The gate feeds now go to vbg0, the bias divider's 1/8 tap, which takes 0.25 V off the DC stress at fast, and the peak fell to 1.900 and 1.904 V (commit f2a8902).
+
+The higher bias also moves bank A's C-V step 0.2 V up at slow, towards bank B's. At slow, 85 C the peak Kvco rose from 0.400 to 0.527 GHz/V and phase_noise from -114.05 to -112.63 dBc/Hz (phase_noise bench, clean CI run of commit f5d4c03 against `signoff sim signoff/eiswave.toml phase_noise --corner slow --at temp=85` of commit f2a8902). f_low at ss with low passives rose from 2.3633 GHz (make crossings of commit 3771b47) to 2.3652 GHz on the extracted core (`signoff sim crossings/crossings.toml tuning --corner ss_passives_low` of commit f2a8902). Bank A's MIMs went from 22 to 22.5 um to win f_low back (commit 3993da9). f_low there now reads 2.3580 GHz, the top of the band moves down by 4.5 to 7 MHz (2.6751 / 2.6354 / 2.7094 GHz at tt / slow / fast, signoff run signoff/ewa_core.toml), the stress peak is 1.902 V at fast and 1.906 V at fast, -40 C, and phase_noise reads -112.59 dBc/Hz with a peak Kvco of 0.530 GHz/V, above the 0.5 GHz/V that the noise budget assumes.
+
 ## Coupling
 
 **Couplers pull about half as hard as their DC resistance says.** With 0.35 V of common swing on both terminals, a coupler at 0.3 to 0.5 V of overdrive is nearly off at the negative peaks. A 6.4/0.15 segment at 1 kohm DC gave a coupling rate of about 12 MHz against 23 MHz planned. The coarse segment was widened to 10/0.15 (fine 16/0.15), the replica reference set to 1.0 kohm, and the phase bench measures the coupling rate instead of assuming it.
@@ -85,6 +89,8 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 **Two staircases at a time and two more cores made the sign-off slower.** The mismatch samples hold a core of the sign-off command's while they wait for the nominal calibration, and the nominal runs were taken to be the long pole, so one run gave the whole-circuit configuration 10 cores of the machine's 8 and ran each nominal run's staircases two at a time. `.ci/run` on a clean clone then took 45.3 minutes and 285 CPU minutes (commit ecc567e), against 37.8 minutes and 231 CPU minutes with 8 cores and four at a time (commit 1b21fb3). Seven samples started together, and 13 ngspice processes on 8 cores ran each 3.7 times slower than one alone. Eight copies of one 20 ns transient of the whole array (the phase bench's steering deck with its extracted core, `ngspice -b` under time(1) in a scratch folder, a one-off timing that no make target repeats), side by side on an idle machine, each took 1.67 times the CPU time of a single copy, so the machine gives less than five cores' worth of ngspice when every core is busy. Both settings went back.
 
 **Three recorders could not run.** sweeps/record_lock.py, record_phase_noise.py and record_tuning.py still imported commit() from record_mismatch.py after commit 385d465 had moved it to eiswave.record, so `make datasheet-data` would have stopped with an ImportError before writing its tables. The tables then in results/ were recorded at commit 6d93c51, before the move. The recorders now call record.git_commit() and share one CSV writer.
+
+**The stress bench's tables were not written.** The deck first wrote them as `stress_$tf.txt`, and ngspice read `tf.txt` as the name of the variable, so both runs stopped with an error. The tables are now named `stress_$tf`, as in the startup bench.
 
 ## Layout and extraction
 
