@@ -25,8 +25,8 @@ CASES = (
 )
 
 # the shortest bench that holds each block: startup (VCO, bias, buffer), replica (its loop),
-# tuning (core), array (whole circuit from the supply ramp)
-BENCHES = ("startup", "replica", "tuning", "array")
+# tuning (core), array (whole circuit from the supply ramp), and stress for the device voltages
+BENCHES = ("startup", "replica", "tuning", "array", "stress")
 
 ROW = re.compile(r"^row (\w+), (met|missed|not measured)(?: on the (\w+))?: (.*)$")
 
