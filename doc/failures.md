@@ -18,7 +18,7 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Bank A's gate oxide above its rating at fast.** Bank A's gate feeds went to vss while its source and drain follow the tuning input. With the tuning input at the supply the oxide held the whole supply plus the gate swing that the tank couples through the MIM, 2.147 V peak at fast and 2.151 V at fast, -40 C, against the 1.98 V rating (stress bench on the schematic VCO with ewa_vco_wiring, `signoff sim signoff/eiswave.toml stress --corner fast --at temp=85` and `--at temp=-40` of commit d01d4e1). Every other device class peaked at 1.53 V or less. The gate feeds now go to vbg0, the bias divider's 1/8 tap, which takes 0.25 V off the DC stress at fast, and the peak fell to 1.900 and 1.904 V (commit f2a8902).
 
-The higher bias also moves bank A's C-V step 0.2 V up at slow, towards bank B's. At slow, 85 C the peak Kvco rose from 0.400 to 0.527 GHz/V and phase_noise from -114.05 to -112.63 dBc/Hz (phase_noise bench, clean CI run of commit f5d4c03 against `signoff sim signoff/eiswave.toml phase_noise --corner slow --at temp=85` of commit f2a8902). f_low at ss with low passives rose from 2.3633 GHz (make crossings of commit 3771b47) to 2.3652 GHz on the extracted core (`signoff sim crossings/crossings.toml tuning --corner ss_passives_low` of commit f2a8902). Bank A's MIMs went from 22 to 22.5 um to win f_low back (commit 3993da9). f_low there now reads 2.3580 GHz, the top of the band moves down by 4.5 to 7 MHz (2.6751 / 2.6354 / 2.7094 GHz at tt / slow / fast, signoff run signoff/ewa_core.toml), the stress peak is 1.902 V at fast and 1.906 V at fast, -40 C, and phase_noise reads -112.59 dBc/Hz with a peak Kvco of 0.530 GHz/V, above the 0.5 GHz/V that the noise budget assumes. The bias start-up at slow reads 29.69 ns against at most 30 (29.51 ns before), still set by vcg, which now crosses one more bus row of the core's channel.
+The higher bias also moves bank A's C-V step 0.2 V up at slow, towards bank B's. At slow, 85 C the peak Kvco rose from 0.400 to 0.527 GHz/V and phase_noise from -114.05 to -112.63 dBc/Hz (phase_noise bench, clean CI run of commit f5d4c03 against `signoff sim signoff/eiswave.toml phase_noise --corner slow --at temp=85` of commit f2a8902). f_low at ss with low passives rose from 2.3633 GHz (make crossings of commit 3771b47) to 2.3652 GHz on the extracted core (`signoff sim crossings/crossings.toml tuning --corner ss_passives_low` of commit f2a8902). Bank A's MIMs went from 22 to 22.5 um to win f_low back (commit 3993da9). f_low there now reads 2.3580 GHz, the top of the band moves down by 4.5 to 7 MHz (2.6751 / 2.6354 / 2.7094 GHz at tt / slow / fast, signoff run signoff/ewa_core.toml), the stress peak is 1.902 V at fast and 1.906 V at fast, -40 C, and phase_noise reads -112.59 dBc/Hz with a peak Kvco of 0.530 GHz/V, above the 0.5 GHz/V that the noise budget assumes. The bias start-up at slow reads 29.69 ns against at most 30 (29.51 ns before, vcg the last to settle in both runs), and we have not yet traced the 0.18 ns.
 
 ## Coupling
 
