@@ -16,6 +16,10 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Start-up margin under 2 at the hot crossings.** Heat lowers the 56/0.15 pair's gm and the tank's Rp together, so gm Rp / 2 fell to 1.873 to 1.953 at the three hot crossings (startup bench, schematic VCO, make crossings of commit 7c1210f). The pair is now 72/0.15, which gives 2.069 to 2.185 there (make crossings of commit 3771b47) and keeps the swing, and so the model's agreement, where it was (design review, row 31).
 
+**Bank A's gate oxide above its rating at fast.** Bank A's gate feeds went to vss while its source and drain follow the tuning input. With the tuning input at the supply the oxide held the whole supply plus the gate swing that the tank couples through the MIM, 2.147 V peak at fast and 2.151 V at fast, -40 C, against the 1.98 V rating (stress bench on the schematic VCO with ewa_vco_wiring, `signoff sim signoff/eiswave.toml stress --corner fast --at temp=85` and `--at temp=-40` of commit d01d4e1). Every other device class peaked at 1.53 V or less. The gate feeds now go to vbg0, the bias divider's 1/8 tap, which takes 0.25 V off the DC stress at fast, and the peak fell to 1.900 and 1.904 V (commit f2a8902).
+
+The higher bias also moves bank A's C-V step 0.2 V up at slow, towards bank B's. At slow, 85 C the peak Kvco rose from 0.400 to 0.527 GHz/V and phase_noise from -114.05 to -112.63 dBc/Hz (phase_noise bench, clean CI run of commit f5d4c03 against `signoff sim signoff/eiswave.toml phase_noise --corner slow --at temp=85` of commit f2a8902). f_low at ss with low passives rose from 2.3633 GHz (make crossings of commit 3771b47) to 2.3652 GHz on the extracted core (`signoff sim crossings/crossings.toml tuning --corner ss_passives_low` of commit f2a8902). Bank A's MIMs went from 22 to 22.5 um to win f_low back (commit 3993da9). f_low there now reads 2.3580 GHz, the top of the band moves down by 4.5 to 7 MHz (2.6751 / 2.6354 / 2.7094 GHz at tt / slow / fast, signoff run signoff/ewa_core.toml), the stress peak is 1.902 V at fast and 1.906 V at fast, -40 C, and phase_noise reads -112.59 dBc/Hz with a peak Kvco of 0.530 GHz/V, above the 0.5 GHz/V that the noise budget assumes. The bias start-up at slow reads 29.69 ns against at most 30 (29.51 ns before, vcg the last to settle in both runs), and we have not yet traced the 0.18 ns.
+
 ## Coupling
 
 **Couplers pull about half as hard as their DC resistance says.** With 0.35 V of common swing on both terminals, a coupler at 0.3 to 0.5 V of overdrive is nearly off at the negative peaks. A 6.4/0.15 segment at 1 kohm DC gave a coupling rate of about 12 MHz against 23 MHz planned. The coarse segment was widened to 10/0.15 (fine 16/0.15), the replica reference set to 1.0 kohm, and the phase bench measures the coupling rate instead of assuming it.
@@ -91,6 +95,7 @@ The string, its diode and the follower were replaced together with the 3:2:3 div
 **The spread from 12 degrees nearly fills its limit at slow.** Read from about 37 degrees, as the staircase started before, the spread at slow was 2.61 degrees. With the nominal staircase now starting at 0.20 of the coupling rate it reads 4.74 degrees at slow, 2.4835 GHz, on the first step (9.46, 11.39 and 14.19 degrees), against at most 5 (`signoff sim signoff/eiswave.toml phase --corner slow --samples 0`, extracted core, in a development copy of this change with the calibration of 1.7 us). The trim made near 47 degrees leaves (phi12 - phi34) / 2 at -2.4 degrees near 11 degrees there, because the zero-phase trim (+4.5 mV) and the steered one (-2.0 mV) lie 6.5 mV apart at 0.54 deg/mV. A trim at 0.45 of the coupling rate (27 degrees), which splits that error between the two ends of the span, made it worse: 5.12 degrees at slow, 2.4835 GHz, now on the steps past 45 degrees, against 2.92 / 1.91 degrees at fast / tt (same run at the three corners). The trim stays at 0.69.
 
 **Shorter probe steps moved the coupling rate.** A cheaper calibration with 90 and 70 ns in place of 100 and 100 ns in the two probe runs moved the coupling rate at slow from 28.74 to 28.88 MHz, which moves every step of the staircase with it, and the last locked step of the negative sense at 2.400 GHz fell from -57.84 to -53.54 degrees. The probe runs stay at 100 ns. With the probes unchanged, a search of eight levels from 0.8 V (ten from 0.6 V before) and steered-trim steps of 120 and 80 ns (150 and 100 ns before) gave the same figures within 0.03 degrees at tt and slow (span 54.46 / 57.50 against 54.47 / 57.50 degrees, spread 2.747 / 4.721 against 2.772 / 4.74 degrees), and one steered run a LO in place of one a sense gave them within another 0.03 degrees (54.45 / 57.50 and 2.732 / 4.691 degrees), because the two senses' errors differed by at most 0.034 degrees. All are `signoff sim signoff/eiswave.toml phase --corner tt,slow --samples 0` in development copies of this change, extracted core. The calibration simulates 1.06 us of the whole array in place of 1.9 us.
+**The stress bench's tables were not written.** The deck first wrote them as `stress_$tf.txt`, and ngspice read `tf.txt` as the name of the variable, so both runs stopped with an error. The tables are now named `stress_$tf`, as in the startup bench.
 
 ## Layout and extraction
 
