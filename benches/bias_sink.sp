@@ -17,9 +17,9 @@ VRG rgs 0 0
 RRG rgs range 300
 
 * The blocks are placed as in ewa_top and as in the bias_startup bench.
-XBIAS vdd 0 iref ib1 ib2 ib3 ib4 ibb1 ibb2 ibb3 ibb4 ibr vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ib1 ib2 ib3 ib4 ibb1 ibb2 ibb3 ibb4 ibr vbg1 vbg2 ewa_bias
 XREP vdd 0 ibr range vcg vcg vcgf ewa_replica
-XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg0 vbg1 vbg2
+XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ib1 ib2 ib3 ib4 vcg vcgf vdd 0 ewa_core
 
 * inductor halves at DC, as in the bias_startup bench

@@ -14,7 +14,7 @@ VRG rgs 0 0
 RRG rgs range 300
 
 * The blocks are placed as in ewa_top, with an ammeter in every bias output.
-XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
 VAV1 ivco1 ib1 0
 VAV2 ivco2 ib2 0
 VAV3 ivco3 ib3 0
@@ -26,7 +26,7 @@ VAB4 ibuf4 ibb4 0
 VAR irep ibr 0
 
 XREP vdd 0 ibr range vcg vcg vcgf ewa_replica
-XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg0 vbg1 vbg2
+XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ib1 ib2 ib3 ib4 vcg vcgf vdd 0 ewa_core
 
 * inductor halves at DC, so that the tanks cannot ring or start

@@ -45,9 +45,9 @@ RREF vdd iref 1meg
 VT vt 0 {v_tune:.6g}
 VRG range 0 {range_level:.6g}
 
-XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
 XREP vdd 0 irep range vcg vcg vcgf ewa_replica
-XCORE t1p t1n t2p t2n t3p t3n t4p t4n vt vt vt vbg0 vbg1 vbg2
+XCORE t1p t1n t2p t2n t3p t3n t4p t4n vt vt vt vbg1 vbg2
 + ivco1 ivco2 ivco3 ivco4 vcg vcgf vdd 0 ewa_core
 {buffers}
 

@@ -50,7 +50,7 @@ def main():
     points = found.group(1).split()
     volts = np.array([float(p) for p in points])
     r_gate = logged(log, "gate feed resistor")
-    bias_noise = [logged(log, f"vbg{k} noise") for k in (0, 1, 2)]
+    bias_noise = [logged(log, f"vbg{k} noise") for k in (1, 2)]
     s_bias = max(bias_noise) ** 2
 
     running = [oscillation(folder / f"pn_tran_{p}") for p in points]

@@ -6,7 +6,7 @@ VDD vdds 0 {vdd}
 RDD vdds vdd 0.2
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref ivco ivcos3 ivcos1 ivcos2 ibuf ibufs2 ibufa ibufs irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco ivcos3 ivcos1 ivcos2 ibuf ibufs2 ibufa ibufs irep vbg1 vbg2 ewa_bias
 XREP vdd 0 irep 0 vcg vcg vcgf ewa_replica
 VT vts 0 {vtune}
 RT vts vtune 300
@@ -21,7 +21,7 @@ XMS3 ibufs ibufs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=
 * VCO under test, biased for .noise and running in the transients
 * An inner one: one coupler with both sides on its own tank carries the capacitance of its
 * two couplers without their loss at zero phase.
-XVCO tp tn vtune vbg0 vbg1 vbg2 ivco vdd 0 ewa_vco
+XVCO tp tn vtune vbg1 vbg2 ivco vdd 0 ewa_vco
 XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer
@@ -36,7 +36,7 @@ IK 0 tp pulse(0 100u 1n 0.1n 0.1n 0.2n 1)
 IAC tn tp dc 0 ac {acm}
 
 * copy with its tail off, for the loaded tank's conductance
-XVCOA ap an vtune vbg0 vbg1 vbg2 0 vdd 0 ewa_vco
+XVCOA ap an vtune vbg1 vbg2 0 vdd 0 ewa_vco
 XKA ap an ap an vcg vcgf vdd ewa_coupler
 XLA ap an vdd ewa_inductor
 XBA ap an aoutp aoutn ibufa vdd 0 ewa_buffer
@@ -63,9 +63,6 @@ echo "# phase_noise bench: ewa_vco with ewa_inductor, ewa_buffer, ewa_coupler, e
 op
 let rgate = 1/(-i(vrg))
 echo "# gate feed resistor: $&rgate ohm"
-noise v(vbg0) iac lin 1 1meg 1meg
-let vbgnoise = onoise_spectrum
-echo "# vbg0 noise: $&vbgnoise V/rtHz"
 noise v(vbg1) iac lin 1 1meg 1meg
 let vbgnoise = onoise_spectrum
 echo "# vbg1 noise: $&vbgnoise V/rtHz"

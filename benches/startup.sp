@@ -6,7 +6,7 @@ VDD vdds 0 {vdd}
 RDD vdds vdd 0.2
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref ivco ivcod ivcos1 ivcos2 ibuf ibufd ibufa ibufs irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco ivcod ivcos1 ivcos2 ibuf ibufd ibufa ibufs irep vbg1 vbg2 ewa_bias
 XREP vdd 0 irep 0 vcg vcg vcgf ewa_replica
 VT vts 0 {vtf*vdd}
 RT vts vtune 300
@@ -18,7 +18,7 @@ XMS3 ibufs ibufs 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 pd=
 
 * VCO under test, an inner one: one coupler with both sides on its own tank carries
 * the capacitance of its two couplers without their loss at zero phase
-XVCO tp tn vtune vbg0 vbg1 vbg2 ivco vdd 0 ewa_vco
+XVCO tp tn vtune vbg1 vbg2 ivco vdd 0 ewa_vco
 XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer
@@ -32,14 +32,14 @@ XCLN outn 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 IK 0 tp pulse(0 100u 1n 0.1n 0.1n 0.2n 1)
 
 * copy with its tank port held by sources, for the pair's DC conductance
-XVCOD dp dn vtune vbg0 vbg1 vbg2 ivcod vdd 0 ewa_vco
+XVCOD dp dn vtune vbg1 vbg2 ivcod vdd 0 ewa_vco
 XKD dp dn dp dn vcg vcgf vdd ewa_coupler
 XBD dp dn doutp doutn ibufd vdd 0 ewa_buffer
 VDP dp 0 {vdd+vd/2}
 VDN dn 0 {vdd-vd/2}
 
 * copy with its tail off, for the loaded tank's conductance
-XVCOA ap an vtune vbg0 vbg1 vbg2 0 vdd 0 ewa_vco
+XVCOA ap an vtune vbg1 vbg2 0 vdd 0 ewa_vco
 XKA ap an ap an vcg vcgf vdd ewa_coupler
 XLA ap an vdd ewa_inductor
 XBA ap an aoutp aoutn ibufa vdd 0 ewa_buffer

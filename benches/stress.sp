@@ -6,7 +6,7 @@ VDD vdds 0 {vdd}
 RDD vdds vdd 0.2
 IREF vdd iref 50u
 RREF vdd iref 1meg
-XBIAS vdd 0 iref ivco ivcos1 ivcos2 ivcos3 ibuf ibufs1 ibufs2 ibufs3 irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco ivcos1 ivcos2 ivcos3 ibuf ibufs1 ibufs2 ibufs3 irep vbg1 vbg2 ewa_bias
 XREP vdd 0 irep 0 vcg vcg vcgf ewa_replica
 VT vts 0 {vtf*vdd}
 RT vts vtune 300
@@ -21,7 +21,7 @@ XMS6 ibufs3 ibufs3 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 p
 
 * VCO under test, an inner one as in the startup bench: one coupler with both sides on
 * its own tank carries the capacitance of its two couplers without their loss
-XVCO tp tn vtune vbg0 vbg1 vbg2 ivco vdd 0 ewa_vco
+XVCO tp tn vtune vbg1 vbg2 ivco vdd 0 ewa_vco
 XK tp tn tp tn vcg vcgf vdd ewa_coupler
 XL tp tn vdd ewa_inductor
 XB tp tn outp outn ibuf vdd 0 ewa_buffer

@@ -23,8 +23,8 @@ RT4 vts vtune4 300
 VCG vcg 0 {vdd}
 VCGF vcgf 0 {vdd}
 
-XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg0 vbg1 vbg2 ewa_bias
-XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg0 vbg1 vbg2
+XBIAS vdd 0 iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
+XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ivco1 ivco2 ivco3 ivco4 vcg vcgf vdd 0 ewa_core
 XL1 t1p t1n vdd ewa_inductor
 XL2 t2p t2n vdd ewa_inductor

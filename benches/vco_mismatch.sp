@@ -6,7 +6,7 @@ VDD vdds 0 {vdd}
 RDD vdds vdd 0.2
 IREF vdd iref {50u*iscale}
 RREF vdd iref 1meg
-XBIAS vdd 0 iref ivco1 ivco2 ivcos1 ivcos2 ibuf1 ibuf2 ibufs1 ibufs2 irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd 0 iref ivco1 ivco2 ivcos1 ivcos2 ibuf1 ibuf2 ibufs1 ibufs2 irep vbg1 vbg2 ewa_bias
 XREP vdd 0 irep 0 vcg vcg vcgf ewa_replica
 
 * steering centre: 2.44 GHz at typical, 300 ohm sources
@@ -22,7 +22,7 @@ XMS4 ibufs2 ibufs2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.25 nf=1 ad=1.16 as=1.16 p
 
 * two inner VCOs, each with its own tail output, buffer and loads
 * One coupler with both sides on its own tank carries the capacitance of two couplers.
-XVCO1 ap an vtune1 vbg0 vbg1 vbg2 ivco1 vdd 0 ewa_vco
+XVCO1 ap an vtune1 vbg1 vbg2 ivco1 vdd 0 ewa_vco
 XK1 ap an ap an vcg vcgf vdd ewa_coupler
 XL1 ap an vdd ewa_inductor
 XB1 ap an aoutp aoutn ibuf1 vdd 0 ewa_buffer
@@ -34,7 +34,7 @@ CWAN an 0 40f
 XCLAP aoutp 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 XCLAN aoutn 0 sky130_fd_pr__cap_mim_m3_1 w=8.66 l=8.66
 
-XVCO2 bp bn vtune2 vbg0 vbg1 vbg2 ivco2 vdd 0 ewa_vco
+XVCO2 bp bn vtune2 vbg1 vbg2 ivco2 vdd 0 ewa_vco
 XK2 bp bn bp bn vcg vcgf vdd ewa_coupler
 XL2 bp bn vdd ewa_inductor
 XB2 bp bn boutp boutn ibuf2 vdd 0 ewa_buffer

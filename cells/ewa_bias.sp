@@ -1,5 +1,5 @@
 * ewa_bias: mirror bank from iref and the varactor gate biases
-.subckt ewa_bias vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg0 vbg1 vbg2
+.subckt ewa_bias vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2
 
 * nfet reference
 * 20/1 unit per 50 uA sits at vdsat near 0.11 V at slow, cold, which the cascode stack needs
@@ -86,8 +86,7 @@ XPRC irep vpc sr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.35 nf=1 m=5 mult=5 ad=1.16 
 
 * varactor gate biases
 * A 3:2:3 divider of 300 ohm units from vdd puts vbg1 at 3/8 and vbg2 at 5/8 of the supply,
-* so the sub-bank steps follow the supply. Its lowest tap, vbg0 at 1/8, keeps bank A's
-* oxide under the rating with vtune at the supply, and its 88 ohm adds little noise. 2.25 mA keeps both taps near 200 ohm, about
+* so the sub-bank steps follow the supply. 2.25 mA keeps both taps near 200 ohm, about
 * 2.1 and 2.4 nV/rtHz at 85 C. Above vbg1 the divider has two branches: A holds vbg2, and B
 * has its own 5/8 node, s1, which moves with vbg1 alone, so the power-up sink can sense vbg1
 * at the level of vbg2.
@@ -115,12 +114,12 @@ XRB5 vb4 vbg1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRL1A vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRL1B vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
 XRL1C vbg1 vl1 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2A vl1 vbg0 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2B vl1 vbg0 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL2C vl1 vbg0 vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL3A vbg0 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL3B vbg0 vss vss sky130_fd_pr__res_high_po_5p73 l=4
-XRL3C vbg0 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2A vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2B vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL2C vl1 vl2 vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3A vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3B vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
+XRL3C vl2 vss vss sky130_fd_pr__res_high_po_5p73 l=4
 
 * power-up sinks on vbg1 and vbg2
 * The supply ramp lifts every varactor gate through its MIMs, and the charge comes back

@@ -1,12 +1,12 @@
 * ewa_core schematic: four VCOs in a chain of triode pfet couplers
-.subckt ewa_core t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg0 vbg1 vbg2
+.subckt ewa_core t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ib1 ib2 ib3 ib4 vcg vcgf vdd vss
 
 * oscillators; VCO 2 and 3 share the inner tuning input
-XV1 t1p t1n vtune1 vbg0 vbg1 vbg2 ib1 vdd vss ewa_vco
-XV2 t2p t2n vtune_in vbg0 vbg1 vbg2 ib2 vdd vss ewa_vco
-XV3 t3p t3n vtune_in vbg0 vbg1 vbg2 ib3 vdd vss ewa_vco
-XV4 t4p t4n vtune4 vbg0 vbg1 vbg2 ib4 vdd vss ewa_vco
+XV1 t1p t1n vtune1 vbg1 vbg2 ib1 vdd vss ewa_vco
+XV2 t2p t2n vtune_in vbg1 vbg2 ib2 vdd vss ewa_vco
+XV3 t3p t3n vtune_in vbg1 vbg2 ib3 vdd vss ewa_vco
+XV4 t4p t4n vtune4 vbg1 vbg2 ib4 vdd vss ewa_vco
 
 * couplers, like side to like side
 XK12 t1p t1n t2p t2n vcg vcgf vdd ewa_coupler

@@ -3,7 +3,7 @@
 + out1p out1n out2p out2n out3p out3n out4p out4n
 
 * core and off-core inductors
-XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg0 vbg1 vbg2
+XCORE t1p t1n t2p t2n t3p t3n t4p t4n vtune1 vtune_in vtune4 vbg1 vbg2
 + ivco1 ivco2 ivco3 ivco4 vcg vcgf vdd vss ewa_core
 XL1 t1p t1n vdd ewa_inductor
 XL2 t2p t2n vdd ewa_inductor
@@ -18,7 +18,7 @@ XB4 t4p t4n out4p out4n ibuf4 vdd vss ewa_buffer
 
 * bias and coupler gate control
 * The OTA output (amp) is joined to vcg here; the replica bench breaks the loop at this point.
-XBIAS vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg0 vbg1 vbg2 ewa_bias
+XBIAS vdd vss iref ivco1 ivco2 ivco3 ivco4 ibuf1 ibuf2 ibuf3 ibuf4 irep vbg1 vbg2 ewa_bias
 XREP vdd vss irep range vcg vcg vcgf ewa_replica
 
 * estimated varactor loss, one element across each tank

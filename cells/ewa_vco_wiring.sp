@@ -16,10 +16,10 @@ CTPS tp tail 16f
 CTNS tn tail 16f
 
 * bank A gate nodes: MIM plate fringe to the tank, finger poly to source and drain
-CAPT gap tp 92f
-CANT gan tn 92f
-CAPV gap vtune 73f
-CANV gan vtune 73f
+CAPT gap tp 89f
+CANT gan tn 89f
+CAPV gap vtune 72f
+CANV gan vtune 72f
 CAPD gap vdd 76f
 CAND gan vdd 76f
 CAPS gap vss 8f

@@ -4,7 +4,7 @@
 # One entry per varactor sub-bank, with the net its gate feed goes to (vss or a gate bias
 # port). Counts are per side.
 set subbanks {
-    {fingers 212 mims 2 mim_w 22.5 mim_l 22.5 res_l 4 bias vbg0}
+    {fingers 212 mims 2 mim_w 22 mim_l 22 res_l 4 bias vss}
     {fingers 216 mims 3 mim_w 25.25 mim_l 25.25 res_l 4 bias vbg1}
     {fingers 132 mims 2 mim_w 25.7 mim_l 25.7 res_l 4 bias vbg2}
 }

@@ -56,7 +56,7 @@ def main():
         raise MeasureError(f"the terms add up to {summed:.2f} dBc/Hz, the bench gave {figures['l_1mhz_dbc']:.2f}")
 
     worst_ghz, (q_loaded, rp_ohm, factor, swing_v, kvco_ghz_v) = worst_point(log)
-    feed = re.search(r"^# gate feed (\S+) ohm, gate bias noise ([0-9. ]+) nV/rtHz", log, re.M)
+    feed = re.search(r"^# gate feed (\S+) ohm, gate bias noise (\S+) (\S+) nV/rtHz", log, re.M)
     if not feed:
         raise MeasureError(f"{folder}/post.log holds no gate feed line")
     flat_above_hz = worst_ghz * 1e9 / (2 * q_loaded)
@@ -68,7 +68,7 @@ def main():
         "(interpolated between the bench's tuning points)",
         "FM terms: Kvco^2 Sv / (2 fm^2) of the 300 ohm tuning source, of the gate feeds "
         f"({float(feed.group(1)):.0f} ohm, all taken as one of half the value) and of the gate biases "
-        f"({', '.join(feed.group(2).split())} nV/rtHz at 1 MHz, the largest taken)",
+        f"({feed.group(2)} and {feed.group(3)} nV/rtHz at 1 MHz, the larger taken)",
         f"L(fm) = l_1mhz_dbc + slope_db_per_decade * log10(fm / 1 MHz) from 100 kHz to 10 MHz; "
         f"the Leeson term flattens only above f0 / 2Q = {flat_above_hz / 1e6:.0f} MHz, "
         "and the estimate has no flicker term, so it reads low below the 1/f^3 corner",
