@@ -16,9 +16,15 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 **Start-up margin under 2 at the hot crossings.** Heat lowers the 56/0.15 pair's gm and the tank's Rp together, so gm Rp / 2 fell to 1.873 to 1.953 at the three hot crossings (startup bench, schematic VCO, make crossings of commit 7c1210f). The pair is now 72/0.15, which gives 2.069 to 2.185 there (make crossings of commit 3771b47) and keeps the swing, and so the model's agreement, where it was (design review, row 31).
 
-**Bank A's gate oxide above its rating at fast.** Bank A's gate feeds went to vss while its source and drain follow the tuning input. With the tuning input at the supply the oxide held the whole supply plus the gate swing that the tank couples through the MIM, 2.147 V peak at fast and 2.151 V at fast, -40 C, against the 1.98 V rating (stress bench on the schematic VCO with ewa_vco_wiring, `signoff sim signoff/eiswave.toml stress --corner fast --at temp=85` and `--at temp=-40` of commit d01d4e1). Every other device class peaked at 1.53 V or less. The gate feeds now go to vbg0, the bias divider's 1/8 tap, which takes 0.25 V off the DC stress at fast, and the peak fell to 1.900 and 1.904 V (commit f2a8902).
+**Bank A's gate oxide above its rating at fast.** Bank A's gate feeds go to vss while its source and drain follow the tuning input. With the tuning input at the supply the oxide holds the whole supply plus the gate swing that the tank couples through the MIM, 2.147 V peak at fast and 2.151 V at fast, -40 C, against the 1.98 V rating (stress bench on the schematic VCO with ewa_vco_wiring, `signoff sim signoff/eiswave.toml stress --corner fast --at temp=85` and `--at temp=-40` of commit d01d4e1). Every other device class peaks at 1.54 V or less. With the gate on vss the DC part alone is the supply, so no MIM size can meet the rating, and the fix has to be a gate bias. Three were tried, and each moved bank A's C-V step up into the receiver band:
 
-The higher bias also moves bank A's C-V step 0.2 V up at slow, towards bank B's. At slow, 85 C the peak Kvco rose from 0.400 to 0.527 GHz/V and phase_noise from -114.05 to -112.63 dBc/Hz (phase_noise bench, clean CI run of commit f5d4c03 against `signoff sim signoff/eiswave.toml phase_noise --corner slow --at temp=85` of commit f2a8902). f_low at ss with low passives rose from 2.3633 GHz (make crossings of commit 3771b47) to 2.3652 GHz on the extracted core (`signoff sim crossings/crossings.toml tuning --corner ss_passives_low` of commit f2a8902). Bank A's MIMs went from 22 to 22.5 um to win f_low back (commit 3993da9). f_low there now reads 2.3580 GHz, the top of the band moves down by 4.5 to 7 MHz (2.6751 / 2.6354 / 2.7094 GHz at tt / slow / fast, signoff run signoff/ewa_core.toml), the stress peak is 1.902 V at fast and 1.906 V at fast, -40 C, and phase_noise reads -112.59 dBc/Hz with a peak Kvco of 0.530 GHz/V, above the 0.5 GHz/V that the noise budget assumes. The bias start-up at slow reads 29.69 ns against at most 30 (29.51 ns before, vcg the last to settle in both runs), and we have not yet traced the 0.18 ns.
+| attempt | change | stress peak | what it cost |
+|---|---|---|---|
+| G1 | gate feeds on vbg0, the divider's 1/8 tap (0.25 V at fast) | 1.900 / 1.904 V | peak Kvco at slow, 85 C from 0.400 to 0.527 GHz/V, phase_noise -112.63 dBc/Hz, f_low at ss with low passives 2.3652 GHz, and model_agreement 7.92 deg at tt (`signoff sim` of commit f2a8902, whose model bench still compared from 37 degrees) |
+| G2 | G1 with bank A's MIMs at 22.5 um to win f_low back | 1.902 / 1.906 V | phase_noise -112.59 dBc/Hz at a peak Kvco of 0.530 GHz/V, f_low at ss with low passives 2.3580 GHz; in the whole sign-off the model lost lock at +-22.70 MHz, where the core held, and read 6.41 deg on the step before, so model_agreement failed (`.ci/run` on a clean clone of commit 4d22b8e) |
+| G3 | G2 with vbg0 at the 1/4 tap | 1.655 / 1.659 V | phase_noise -111.25 dBc/Hz against at most -112, at a peak Kvco of 0.66 GHz/V, and model_agreement 22.0 deg (`signoff sim` of commit 20dba8e with the tap moved) |
+
+The stress peaks are at fast, 85 C and -40 C, with the tuning input at the supply. With G2 the core's coupling rate at tt rose from 29.84 to 30.27 MHz while the model's coupler and tank barely moved (908 to 909 ohm, 2.93 to 2.94 mS), which fits the model's phases running further ahead of the core's, 5.8% at the first step against 4.6%, until its middle link loses lock first. The gate feeds went back to vss, and device_stress stays on the pending list with its figure.
 
 ## Coupling
 
