@@ -69,7 +69,7 @@ S2 was tried first at 64/0.15, which gave 1.979 at ff, 1.98 V, 85 C with passive
 
 The phase_noise bench runs at 85 C at every corner, as its row asks, and that row is judged at slow. The replica bench holds neither a VCO nor the bias block, so it reads 72.5 / 62.2 / 78.0 degrees for every attempt. The startup margin at fast is below 2 in the unchanged design too, where the row is not judged.
 
-S1 meets its miss at all three crossings and keeps every row that was run at the three corners. It costs 4.5 mW at tt and raises the array's smallest output swing at tt from 0.466 to 0.556 V, and with it the current that the couplers see, so the phase span, spread, fine slope and lock time of a whole sign-off will all move. The phase bench at tt shows the first of these. The coarse span falls from 55.16 to 52.77 degrees and the spread from 1.84 to 1.61 degrees, which takes the stretch row of 60 degrees further out of reach. The bias start-up at slow moves from 29.49 to 29.88 ns against at most 30, because eight more units hang on vpg. The larger swing also lifts the peak on bank A's gate oxide, which ewa_vco puts near 2.15 V at fast. That peak was not measured here.
+S1 meets its miss at all three crossings and keeps every row that was run at the three corners. It costs 4.5 mW at tt and raises the array's smallest output swing at tt from 0.466 to 0.556 V, and with it the current that the couplers see, so the phase span, spread, fine slope and lock time of a whole sign-off will all move. The phase bench at tt shows the first of these. The coarse span falls from 55.16 to 52.77 degrees and the spread from 1.84 to 1.61 degrees, which takes the stretch row of 60 degrees further out of reach. The bias start-up at slow moves from 29.49 to 29.88 ns against at most 30, because eight more units hang on vpg. The larger swing also lifts the peak on bank A's gate oxide. That peak was not measured here. On the design as built the stress bench reads it at 2.147 V at fast and 2.151 V at fast, -40 C (signoff sim of commit d01d4e1), and it stays on the pending list.
 
 S2 and S3 meet the miss on the schematic VCO and leave the bias block alone. S2 adds drain and gate capacitance to the tank, which lowers the top of the band by 20 MHz at slow on the schematic core. The extracted core has 57 MHz to spare there and 38 MHz at ff with passives high, and the redrawn pair would add its own wiring. S3 has the most margin, but the lvt pair lifts the Leeson term by 1 to 2 dB, which leaves -113.46 dBc/Hz at slow, 85 C against at most -112.
 

@@ -190,6 +190,7 @@ These items stand in the project's pending list, each with the best figure so fa
 | item | state |
 |---|---|
 | phase_span_wide (stretch) | 54.47 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv, run A): a coupler that stays linear, a lossier tank, and a pair twice as strong. Only the last reaches past 60 degrees, with its three phases some 20 degrees apart, and it needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
+| device stress (device_stress, the project's own row) | bank A's gate oxide peaks at 2.147 V at fast and 2.151 V at fast, -40 C with the tuning inputs at the supply, against the thin-oxide rating of 1.98 V (stress bench, schematic VCO with ewa_vco_wiring, signoff sim of commit d01d4e1). Every other device class peaks at 1.54 V or less. Its gate feeds sit on vss, so the DC part alone is the supply. Gate biases of 1/8 and 1/4 of the supply met the rating but moved bank A's C-V step into the band, and each then missed model_agreement or phase_noise (design failure notes, VCO and tank). Until this is closed, the measured peak less its 0.17 V of coupled gate swing puts the largest safe tuning voltage near 1.81 V at a 1.98 V supply, an estimate that was not simulated. |
 | bottom of the band at ss with low passives | 2.363 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts on the design with the 56/0.15 pair (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
 
 ## Runs
