@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, and row 31 from the crossings of the specification's ranges. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465, except where rows 4 and 6 name a later run; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, row 31 from the crossings of the specification's ranges, and rows 32 to 38 from the review of the drawn core and the model at commit f5d4c03. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465, except where a row names a later run; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -40,12 +40,12 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 6
      - Coupling loss lowers the inner amplitudes at large phase, which spreads the phases in a way the inner trim cannot remove.
      - high
-     - Weak coarse coupling against the tank, and equal tails. The phase bench prints the end-to-inner amplitude ratio near 45 degrees (1.07 on the schematic in the run of commit 1d68465). A 5% larger inner tail made the spread worse, as the design failure notes record. The inner offset that the coupler loading leaves near 45 degrees is taken up by trimming each LO at 0.69 of its own coupling rate, one value per corner and LO (row 26). The spread is met at every corner, 1.66 / 2.61 / 1.81 degrees at tt / slow / fast against at most 5 (extracted core, `.ci/run` on a clean clone of commit ecc567e).
+     - Weak coarse coupling against the tank, and equal tails. The phase bench prints the end-to-inner amplitude ratio near 45 degrees (1.07 on the schematic in the run of commit 1d68465). A 5% larger inner tail made the spread worse, as the design failure notes record. The inner offset that the coupler loading leaves near 45 degrees is taken up by trimming each LO at 0.69 of its own coupling rate, one value per corner and LO (row 26). The spread is met at every corner, 2.73 / 4.69 / 2.47 degrees at tt / slow / fast against at most 5, read from about 11 degrees (extracted core, `.ci/run` on a clean clone of commit 87076b9, row 35; 1.66 / 2.61 / 1.81 degrees from 37 degrees in that of commit ecc567e).
      - phase bench (amplitude_ratio, phase_spread)
    * - 7
      - VCO-to-VCO mismatch can push the worst of ten samples past 8 degrees of spread.
      - medium
-     - Mismatch samples keep the nominal trim. On the extracted core the worst of ten samples reads 6.61 degrees against at most 8 (row 26, `.ci/run` on clean clones of commits ecc567e and ee931ba). The single-VCO mismatch run (30 samples of two schematic VCOs with ewa_vco_wiring on one bias block, outside CI) judges the VCO-to-VCO frequency sigma, the sigma of fa - fb, against the plan's target of at most 0.3 MHz. It reads 0.252 MHz, which is 0.178 MHz for one VCO, and the largest AM-to-FM is 14.3 MHz/V (make vco-mismatch on commit f5d4c03 with the bench's difference figure added). results/vco_mismatch.csv holds the samples with the command and commit.
+     - Mismatch samples keep the nominal trim. Each sample makes that calibration itself on nominal devices (row 32). On the extracted core the worst of ten samples reads 6.57 degrees against at most 8 (`.ci/run` on a clean clone of commit 87076b9; 6.61 degrees in those of commits ecc567e and ee931ba, whose samples read a shared calibration). The single-VCO mismatch run (30 samples of two schematic VCOs with ewa_vco_wiring on one bias block, outside CI) judges the VCO-to-VCO frequency sigma, the sigma of fa - fb, against the plan's target of at most 0.3 MHz. It reads 0.252 MHz, which is 0.178 MHz for one VCO, and the largest AM-to-FM is 14.3 MHz/V (make vco-mismatch on commit f5d4c03 with the bench's difference figure added). results/vco_mismatch.csv holds the samples with the command and commit.
      - phase bench, 10 samples at typical; make vco-mismatch
    * - 8
      - The coupler is partly off at the tank's negative peaks, so a model with its DC resistance errs by several degrees.
@@ -140,7 +140,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 26
      - The inner input was trimmed once, at zero phase and at 2.400 GHz, as the plan's phase bench has it. On the extracted core the ends and the inner VCOs then pulled apart as the phase grew: (phi12 - phi34) / 2 reached 1.6 degrees at tt and 2.2 at slow, 2.4835 GHz, by 45 degrees, with the same sign in both senses, and made most of the spread (5.44 degrees at slow, 3.18 at tt) and of the worst mismatch sample (8.05 degrees).
      - high
-     - Each LO gets its own trim on nominal devices at 0.69 of its own coupling rate (46 to 48 degrees), from the mean over the two senses, and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. The spread reads 1.66 / 2.61 / 1.81 degrees at tt / slow / fast and the worst sample 6.61 degrees (`.ci/run` on a clean clone of commit ecc567e).
+     - Each LO gets its own trim on nominal devices at 0.69 of its own coupling rate (46 to 49 degrees), now from one sense (row 38), and mismatch samples keep it. This departs from the plan's trim at zero end detuning: the trim is still one value per corner and LO, with no per-element trim. From 37 degrees the spread read 1.66 / 2.61 / 1.81 degrees at tt / slow / fast and the worst sample 6.61 degrees (`.ci/run` on a clean clone of commit ecc567e); row 35 gives the spread from 11 degrees.
      - phase bench (zero-phase error, slope and steered trim printed for each LO)
    * - 27
      - The plan takes the coupling resistance for the model from the coupler's DC value. A coupler that turns off near the negative peaks of the tank swing would pull like a larger resistance, and a linear resistor at the DC value would not agree with the core.
@@ -155,7 +155,7 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 29
      - Near the lock edge the model's middle phase runs ahead of the core's, by up to 4.6 degrees at 56 degrees, while the end-to-inner amplitude ratio agrees (1.052 and 1.053 at 45 degrees in the development runs on the sign-off netlist of commit 0ecc226, Design failures, Model). The specification's limit is 5 degrees.
      - medium
-     - No fix. Three drives of the model were tried (Design failures, Model). The bench gives the model exactly the core's tuning voltages and reads 4.62 degrees (`.ci/run` on a clean clone of commit ecc567e). A larger swing widens the gap: with 120 uA tails (0.78 V in the model) it read 5.81 degrees, which is why row 31 widens the pair instead. The cause in the core that holds phi23 down is not found yet.
+     - No fix. Three drives of the model were tried (Design failures, Model). The bench gives the model exactly the core's tuning voltages and reads 4.47 degrees from 11 degrees to the core's last locked step (`.ci/run` on a clean clone of commit 87076b9; 4.62 degrees from 37 degrees in that of commit ecc567e). A larger swing widens the gap: with 120 uA tails (0.78 V in the model) it read 5.81 degrees, which is why row 31 widens the pair instead. The cause in the core that holds phi23 down is not found yet.
      - model bench (model_agreement)
    * - 30
      - The power-up sinks on vbg1 and vbg2 are loops that had not been shown stable. Each OTA drove only its sink's gate, so it reached several GHz of gain-bandwidth and each loop crossed over at 340 to 540 MHz among the mirror poles. With hold high and 30 uA to 3 mA of sink current, the worst phase margin was 15.0 / -2.9 / 19.0 deg for vbg1 and -6.9 / -9.6 / -3.0 deg for vbg2 at tt / slow / fast, and a 100 uA load step at 1 mA grew into a sustained oscillation. In the power-up transient the taps crossed their held value 9 to 13 times before settling.
@@ -167,3 +167,38 @@ The plan was reviewed before design by readers who had only the requirements and
      - medium
      - The pair is 72/0.15 in 8 fingers instead of 56/0.15. The drawn pair has 9 um fingers in the same cell outline, and the core stays DRC and LVS clean. The margin at the three crossings is 2.069 / 2.132 / 2.185 (make crossings of commit 3771b47) and 2.77 at slow, and the top of the band at slow falls from 2.657 to 2.642 GHz (`.ci/run` on a clean clone of commit ecc567e). 120 uA tail references met the crossings too, but raised the swing by a fifth and missed model_agreement (row 29).
      - startup bench (startup_margin), make crossings, tuning bench
+   * - 32
+     - The phase bench kept one calibration and the nominal staircases in files beside its runs, behind file locks. The tt run and all ten mismatch samples read one calibration (samples 1 to 5 waited about seven minutes for it), and the model bench read the phase bench's two first-LO staircases instead of steering the core itself. A figure then depended on another run.
+     - high
+     - Every run makes what it needs in its own folder. A mismatch sample calibrates on its own copy of the header with MC_MM_SWITCH at 0, running its calibration one run after another, and the model bench calibrates and steers the extracted core itself, with a 45-minute time-out. The store, its locks and its keys are gone. The cost is met by a cheaper calibration (row 38).
+     - phase and model benches; tests of the calibration's arithmetic
+   * - 33
+     - A mismatch sample that unlocks at 41 degrees passes phase_spread_mismatch, its spread read only at smaller phases.
+     - high
+     - A sample with no locked step of 45 degrees or more, in either sense at either LO, fails with an error that names the sample, the LO and the sense. Every sample of `.ci/run` on a clean clone of commit 87076b9 reached 45.40 degrees or more.
+     - tests of eiswave.measure (a record that unlocks at 41 degrees, in both senses), phase bench
+   * - 34
+     - model_agreement added the phases of model steps that are not locked, which are arbitrary.
+     - medium
+     - A step on which the core is locked and the model is not fails the model bench, after both are printed. In the run of commit 87076b9 the model held lock on every compared step, and both lost it at the same step, +-23.24 MHz. With bank A's gates on vbg0 the model did lose lock first, at +-22.70 MHz, and the bench failed (`.ci/run` on a clean clone of commit 4d22b8e, row 36).
+     - test of the model bench's comparison, model bench
+   * - 35
+     - Spread and model agreement were read only from about 37 degrees, while the recorded sweep shows up to 2.5 degrees of spread near 12 degrees. Reading the spread on to the lock edge would fail a met row at slow, where the middle link is losing lock.
+     - medium
+     - The nominal staircase starts at 0.20 of the coupling rate (about 11 degrees) and steps at 0.40 before 0.60. The spread is read from there up to and including the first step of 45 degrees, a nominal run that starts above 15 degrees fails, and the spread past 45 degrees is printed as spread_past_45_deg and not judged. The spread now reads 2.73 / 4.69 / 2.47 degrees at tt / slow / fast, against 1.66 / 2.61 / 1.81 from 37 degrees, and the worst is the first step at slow, 2.4835 GHz, where the trim made near 47 degrees leaves the ends and the inner VCOs apart. A trim at 27 degrees made it worse (Design failures, Benches). The model agrees within 4.47 degrees from 11 degrees on (run of 87076b9). Samples keep their staircase, and three of them on the nominal one showed no larger spread below 37 degrees than from 37 to 45 degrees (make sample-staircase, Verification, Mismatch samples on the nominal staircase).
+     - phase bench, model bench, make sample-staircase (results/sample_staircase.csv)
+   * - 36
+     - Bank A's gates sit on vss under a source at the tuning input, so at fast with the tuning input at the supply its oxide sees 1.98 V plus the coupled tank swing. No bench measured it.
+     - high
+     - A stress bench (one VCO on its loads with ewa_vco_wiring, tuning at 0 V and at the supply) prints the peak gate-source, gate-drain and drain-source voltage of every device class, and the project's row device_stress holds the largest to 1.98 V at fast, at 85 C and -40 C. It reads 2.147 / 2.151 V, all of it bank A; every other class is at 1.54 V or less. Not fixed: three gate biases (1/8 of the supply, the same with larger MIMs, 1/4) met the rating at 1.90 to 1.66 V, but each moved bank A's C-V step into the band and lost model_agreement, and the 1/4 tap lost phase_noise too (Design failures, VCO and tank). The row stands on the pending list with its figure. The array bench prints the couplers' peak gate voltage against the tank nodes over its whole record, 1.43 / 1.54 / 1.36 V at tt / slow / fast.
+     - stress bench (device_stress), array bench (coupler_vg_peak_v)
+   * - 37
+     - .ci/run never printed the pending rows, because their keys are the project's own, which signoff does not print.
+     - medium
+     - .ci/run prints signoff/pending after the verdicts, and fails when the file is missing.
+     - .ci/run
+   * - 38
+     - The calibration simulated about 1.9 us of the whole array, and fourteen runs now make one. The model bench's 20-minute time-out could not hold a calibration and two staircases on a slower machine.
+     - high
+     - The calibration simulates 1.06 us: no zero-phase trim, since the steered trim starts from no inner offset; a search of eight levels from 0.8 V; one steered run a LO, because the two senses' errors differed by at most 0.034 degrees; and steered steps of 120 and 80 ns. Each change gave the same figures within 0.03 degrees at tt and slow, while shorter probe runs did not and were kept at 100 ns (Design failures, Benches). The model bench has 45 minutes. `.ci/run` on a clean clone took 89.2 CPU minutes and 12.9 minutes for commit 87076b9 against 66.8 CPU minutes and 10.1 minutes for commit f5d4c03, side by side on one machine, 1.34 times, within the 1.4 allowed.
+     - .ci/run under time -v (Verification, CPU and wall time)

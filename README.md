@@ -26,9 +26,9 @@ All figures are ngspice runs with the kit's models. The first table holds the be
 
 | figure | limit | schematic core, without its drawn wiring | extracted core | corners | bench |
 |---|---|---|---|---|---|
-| adjacent-output phase span, coarse | at least 45 deg | not run (a) | 54.47 / 57.50 / 52.77 deg | tt / slow / fast | phase |
-| phase spread over the span up to 45 deg | at most 5 deg | not run (a) | 1.66 / 2.61 / 1.81 deg | tt / slow / fast | phase |
-| phase spread, worst of 10 mismatch samples | at most 8 deg | not run (a) | 6.61 deg | tt | phase |
+| adjacent-output phase span, coarse | at least 45 deg | not run (a) | 54.45 / 57.50 / 52.70 deg | tt / slow / fast | phase |
+| phase spread from about 11 deg up to the first step of 45 deg | at most 5 deg | not run (a) | 2.73 / 4.69 / 2.47 deg | tt / slow / fast | phase |
+| phase spread, worst of 10 mismatch samples | at most 8 deg | not run (a) | 6.57 deg | tt | phase |
 | fine over coarse slope | at most 0.5 | 0.393 | 0.394 | tt | range |
 | lock time from the supply ramp, 2.44 GHz, 45 deg | at most 150 ns | 85 / no value (a) / 70 ns | 90 / 95 / 90 ns | tt / slow / fast | array |
 | smallest output swing, peak differential | at least 0.4 V | 0.464 / no value (a) / 0.463 V | 0.472 / 0.458 / 0.469 V | tt / slow / fast | array |
@@ -37,9 +37,10 @@ All figures are ngspice runs with the kit's models. The first table holds the be
 | free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.036 / 2.988 / 3.072 GHz (a) | 2.682 / 2.642 / 2.714 GHz | tt / slow / fast | tuning |
 | bias outputs and vcg within 2% (project's own row) | at most 30 ns | 25.8 / 29.9 / 26.9 ns | 24.8 / 29.5 / 28.6 ns | tt / slow / fast | bias_startup |
 | power-up sink loops, worst phase margin (project's own rows) | at least 45 deg | vbg1 71.6 / 75.5 / 69.2, vbg2 55.1 / 59.7 / 51.0 deg | vbg1 71.6 / 75.6 / 69.3, vbg2 54.4 / 59.3 / 50.5 deg | tt / slow / fast | bias_sink |
-| coarse span (stretch) | at least 60 deg | not run (a) | 54.47 deg | tt | phase |
+| coarse span (stretch) | at least 60 deg | not run (a) | 54.45 deg | tt | phase |
+| couplers' peak gate voltage against a tank node, from the supply ramp (printed, not judged) | thin-oxide rating 1.98 V | not run | 1.428 / 1.539 / 1.362 V | tt / slow / fast | array |
 
-The benches of one VCO (startup, phase_noise) hold no core. They simulate one schematic VCO with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. The replica bench simulates the schematic replica with the schematic couplers on vcg, and the two model rows come from the Van der Pol model fitted to the extracted core.
+The benches of one VCO (startup, phase_noise, stress) hold no core. They simulate one schematic VCO with ewa_vco_wiring, the capacitance that the drawn core adds to one VCO as read off its extraction. The replica bench simulates the schematic replica with the schematic couplers on vcg, and the two model rows come from the Van der Pol model fitted to the extracted core.
 
 | figure | limit | value | source | corners | bench |
 |---|---|---|---|---|---|
@@ -47,18 +48,21 @@ The benches of one VCO (startup, phase_noise) hold no core. They simulate one sc
 | single-VCO swing in transient | at least 0.4 V | 0.489 V | schematic VCO with ewa_vco_wiring | slow | startup |
 | replica loop phase margin | at least 45 deg | 72.5 / 62.2 / 78.0 deg | schematic replica | tt / slow / fast | replica |
 | phase noise at 1 MHz, estimate | at most -112 dBc/Hz | -114.05 dBc/Hz | schematic VCO with ewa_vco_wiring | slow, 85 C | phase_noise |
-| model against extracted core, largest adjacent-phase difference | at most 5 deg | 4.62 deg (b) | model against extracted core | tt | model |
+| model against extracted core, largest adjacent-phase difference from about 11 deg | at most 5 deg | 4.47 deg (b) | model against extracted core | tt | model |
+| largest peak gate-source, gate-drain or drain-source voltage of one VCO on its loads, tuning at 0 V and at the supply (project's own row, **missed**, on the pending list) | at most 1.98 V | **2.147 / 2.151 V**, bank A's gate oxide | schematic VCO with ewa_vco_wiring | fast at 85 / -40 C | stress |
 | model array noise below one VCO (stretch) | at least 5 dB | 7.9 dB (b) | model, with noise sized from the extracted core | tt | model_noise |
 
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.39 to 3.04 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band. Those runs stop with no value. Its figures show the circuit without its layout, not a design point, and the extracted core is the one judged.
 
-(b) Model bench and model noise bench: their runs in `.ci/run` on a clean clone of commit ecc567e.
+(b) Model bench and model noise bench: their runs in `.ci/run` on a clean clone of commit 87076b9.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row is met at every corner, model_agreement included. signoff/pending holds two rows, each with three recorded attempts: the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row ([Crossings of the specification's ranges](doc/crossings.md)), and the stretch span (results/span_attempts.csv). The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 ([Design review](doc/design_review.rst), row 31).
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row of the specification is met at every corner, model_agreement included. The project's own device_stress row is not: bank A's varactor gates sit on vss while their source and drain follow the tuning input, so with the tuning input at the supply their oxide sees the whole supply plus the coupled tank swing. Three gate biases met the 1.98 V rating, and each moved bank A's C-V step into the band and lost model_agreement or phase_noise ([Design failures](doc/failures.md), VCO and tank), so the whole-circuit sign-off ends in SIGNOFF OPEN with that row on the pending list.
 
-Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit ecc567e with an empty HOME (SIGNOFF PASS for both configurations). Schematic core without its drawn wiring: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, and the inner input is trimmed for each LO at 0.69 of it (46 to 48 degrees), once per corner on nominal devices, and mismatch samples keep that trim. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
+signoff/pending holds six rows: device_stress and the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row ([Crossings of the specification's ranges](doc/crossings.md)), each with three recorded attempts; the stretch span (results/span_attempts.csv); and the follower, the bias bank and the replica, which are not drawn yet. `.ci/run` prints the list after the verdicts. The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 ([Design review](doc/design_review.rst), row 31).
 
-The last CI run, `.ci/run` on a clean clone of commit ee931ba with an empty HOME, ended in SIGNOFF PASS for ewa_core and for eiswave, with the figures of the tables above, the same to the last digit as in the run of commit ecc567e. It took 42.6 minutes of wall time on 8 cores, so the 30-minute aim of the CI is not met on this machine. The verification page gives the time of every bench and of the earlier CI runs.
+Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit 87076b9 with an empty HOME (SIGNOFF PASS for ewa_core, SIGNOFF OPEN for eiswave with only device_stress open). Its circuits are those of commit ecc567e, and every bench that did not change since gave the same figures as in that commit's run. Schematic core without its drawn wiring: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, from 0.20 of it (about 11 degrees) in the nominal runs and from 0.60 (about 37 degrees) in the mismatch samples. The inner input is trimmed for each LO at 0.69 of it (46 to 49 degrees), once per corner on nominal devices, and every run, a sample too, makes that calibration for itself. The spread row's worst figure, 4.69 degrees at slow, is the first step at 2.4835 GHz, where the trim made near 47 degrees leaves the ends and the inner VCOs apart. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
+
+The last CI run, `.ci/run` on a clean clone of commit 87076b9 with an empty HOME, took 12.9 minutes of wall time and 89.2 CPU minutes on 8 cores. The same run of commit f5d4c03 on the same machine took 10.1 minutes and 66.8 CPU minutes, so the benches that now calibrate themselves cost 1.34 times the CPU time. The [verification page](doc/verification.md) gives the time of every bench and of the earlier CI runs.
 
 ## Use
 
@@ -70,10 +74,11 @@ The project needs the sign-off command `signoff` (it is installed on the project
 | `make model` | compiles the Van der Pol model with OpenVAF (build/ewa_array.osdi) |
 | `make demo` | the whole array at typical, steered to 45 degrees at 2.44 GHz, with its frequency, swings and phases |
 | `make unit` | the measurement tests alone |
-| `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs) |
+| `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs; `.ci/run` prints signoff/pending after it) |
 | `make plot` | doc/ewa_core.png from the drawn core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (results/crossings.csv, doc/crossings.md) |
 | `make vco-mismatch` | 30 mismatch samples of two VCOs on one bias block, outside CI (results/vco_mismatch.csv) |
+| `make sample-staircase` | three typical mismatch samples of the phase bench on the nominal staircase from about 12 degrees, outside CI (results/sample_staircase.csv) |
 | `make sweep-tuning` | tuning curves of the extracted core at the three corners, free-running and locked, outside CI (results/tuning_curves.csv) |
 | `make sweep-lock-transient` | per-cycle swing, phase and frequency of the array bench's lock record at tt, outside CI (results/lock_transient.csv) |
 | `make sweep-phase-noise` | the phase-noise estimate's terms, outside CI (results/phase_noise_terms.csv) |
@@ -125,10 +130,10 @@ The model bench takes every parameter from runs of the extracted core at the sam
 | a, b | tank-port current against differential voltage (all four tanks alike, 400 ns ramps up and down), fitted over one cycle at the amplitude where the pair cancels G | 5.21 mS, 7.19 mS/V^2 (amplitude 0.651 V) |
 | G | AC admittance of the loaded tanks at resonance, less the pair's slope at 0 V | 2.93 mS |
 | L | AC admittance of one ewa_inductor alone, as a parallel inductance at resonance | 3.02 nH |
-| C(vt) | the phase bench's tuning search of the whole array (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.328 V |
+| C(vt) | the bench's own tuning search of the whole array, as the phase bench makes it (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.328 V |
 | beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.08 mA/V^2, 1.541 V, 40.6 mV |
 
-The tt values are from the model bench's run in `.ci/run` on a clean clone of commit ecc567e. The model bench then steers the model and the extracted core on the same tuning voltages (model_agreement), and the model noise bench sets one model VCO against the locked model array (model_array_noise). The verification page describes both.
+The tt values are from the model bench's run in `.ci/run` on a clean clone of commit 87076b9, the same as in that of commit ecc567e. The model bench then steers the model and the extracted core on the same tuning voltages (model_agreement), and the model noise bench sets one model VCO against the locked model array (model_array_noise). The verification page describes both.
 
 ## Planted faults
 

@@ -61,10 +61,10 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 
 | figure | condition | min | typical | max | limit | source | run |
 |---|---|---|---|---|---|---|---|
-| adjacent-output phase span (phase_span) | coarse, ends detuned in opposite senses, worse of the 2.400 and 2.4835 GHz LOs | 52.77 deg | 54.47 deg | 57.50 deg | at least 45 deg | extracted | S |
-| phase span at typical (phase_span_typical) | the same, tt only | | 54.47 deg | | at least 45 deg | extracted | S |
-| phase spread (phase_spread) | coarse, span up to 45 deg, inner input fixed per corner and LO, no per-element trim | 1.66 deg | 1.66 deg | 2.61 deg | at most 5 deg | extracted | S |
-| phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim | 3.69 deg | | 6.61 deg | at most 8 deg | extracted | S |
+| adjacent-output phase span (phase_span) | coarse, ends detuned in opposite senses, worse of the 2.400 and 2.4835 GHz LOs | 52.70 deg | 54.45 deg | 57.50 deg | at least 45 deg | extracted | S |
+| phase span at typical (phase_span_typical) | the same, tt only | | 54.45 deg | | at least 45 deg | extracted | S |
+| phase spread (phase_spread) | coarse, from the first step near 11 deg up to the first step of 45 deg, inner input fixed per corner and LO, no per-element trim | 2.47 deg | 2.73 deg | 4.69 deg | at most 5 deg | extracted | S |
+| phase spread with mismatch (phase_spread_mismatch) | tt, 10 fixed-seed mismatch samples, nominal trim, from the step near 37 deg up to the first of 45 deg | 3.71 deg | | 6.57 deg | at most 8 deg | extracted | S |
 | fine over coarse slope (fine_slope_ratio) | tt, degrees per MHz of end detuning near zero phase | | 0.394 | | at most 0.5 | extracted | S |
 | lock time (lock_time) | from the start of a 10 ns supply ramp, steered to 45 deg at 2.44 GHz | 90 ns | 90 ns | 95 ns | at most 150 ns | extracted | S |
 | power-up sink loops, worst phase margin (bias_sink_margin_vbg1, _vbg2, the project's own rows) | hold high, 30 uA to 3 mA of sink current | 50.5 deg | 54.4 deg (vbg2) | 75.6 deg | at least 45 deg | schematic bias block on the extracted core | S |
@@ -77,9 +77,11 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 | phase noise at 1 MHz (phase_noise) | one VCO, slow corner at 85 C, worst over the receiver band, estimate | | | -114.05 dBc/Hz | at most -112 dBc/Hz | schematic VCO | S, N |
 | total power (power) | whole circuit locked as for the lock time, judged at tt | 37.0 mW | 43.4 mW | 50.4 mW | at most 60 mW | extracted | S |
 | bias start-up (bias_startup_time, the project's own row) | bias outputs and vcg within 2% of final, from the start of a 10 ns supply ramp | 24.8 ns | 24.8 ns | 29.5 ns | at most 30 ns | extracted | S |
-| model against extracted core (model_agreement) | tt, coarse, 2.400 GHz, both senses, largest adjacent-phase difference over the core's locked steps | | 4.62 deg | | at most 5 deg | model against extracted | S |
-| wide coarse span (phase_span_wide, stretch) | tt | | 54.47 deg | | at least 60 deg, missed | extracted | S |
+| model against extracted core (model_agreement) | tt, coarse, 2.400 GHz, both senses, largest adjacent-phase difference over the core's locked steps from 11 deg, the model locked on each | | 4.47 deg | | at most 5 deg | model against extracted | S |
+| wide coarse span (phase_span_wide, stretch) | tt | | 54.45 deg | | at least 60 deg, missed | extracted | S |
 | array phase noise below one VCO (model_array_noise, stretch) | tt, 2 to 6 MHz, noise sized from .noise of the extracted core | | 7.9 dB | | at least 5 dB | model | S |
+| device stress (device_stress, the project's own row) | fast at 85 C and -40 C, one VCO on its loads, tuning at 0 V and at the supply, largest peak of any device's gate-source, gate-drain or drain-source voltage | | | 2.151 V | at most 1.98 V, missed (open items) | schematic VCO | S |
+| coupler gate peak | the array locked as for the lock time, over its whole record from the supply ramp, largest of tank node against vcg or vcgf | 1.362 V | 1.428 V | 1.539 V | none (thin-oxide rating 1.98 V) | extracted | S |
 
 The power row is judged at tt only. Its min and max are the slow and fast values that the same testbench prints.
 
@@ -110,16 +112,18 @@ The constants below were measured by the phase testbench on the extracted core i
 
 | corner | LO | coupling rate k, coarse | common tuning v0 | Kvco at the LO | inner trim |
 |---|---|---|---|---|---|
-| tt | 2.400 GHz | 29.83 MHz | 1.328 V | 0.377 GHz/V | +1.61 mV |
-| tt | 2.4835 GHz | 32.62 MHz | 1.059 V | 0.275 GHz/V | +0.57 mV |
-| slow | 2.400 GHz | 28.74 MHz | 1.308 V | 0.339 GHz/V | +3.77 mV |
-| slow | 2.4835 GHz | 31.21 MHz | 1.059 V | 0.397 GHz/V | -2.21 mV |
-| fast | 2.400 GHz | 32.95 MHz | 1.344 V | 0.367 GHz/V | +0.41 mV |
-| fast | 2.4835 GHz | 34.75 MHz | 1.093 V | 0.267 GHz/V | +4.11 mV |
+| tt | 2.400 GHz | 29.80 MHz | 1.328 V | 0.377 GHz/V | +1.70 mV |
+| tt | 2.4835 GHz | 32.65 MHz | 1.059 V | 0.276 GHz/V | +0.71 mV |
+| slow | 2.400 GHz | 28.78 MHz | 1.308 V | 0.340 GHz/V | +3.73 mV |
+| slow | 2.4835 GHz | 31.21 MHz | 1.059 V | 0.397 GHz/V | -1.97 mV |
+| fast | 2.400 GHz | 32.94 MHz | 1.344 V | 0.367 GHz/V | +0.49 mV |
+| fast | 2.4835 GHz | 34.66 MHz | 1.093 V | 0.267 GHz/V | +4.03 mV |
+
+The trim is made near 47 degrees, so it leaves the ends and the inner VCOs apart at small phases. At slow, 2.4835 GHz the phases at the first step read 9.5, 11.4 and 14.2 degrees, which sets the spread row's worst figure of 4.69 degrees there (run S).
 
 The sine law holds only for small phases. The couplers also load each tank by (1 - cos phase) / R, and the inner VCOs carry two of them, so as the phase grows their amplitude falls against the ends, the phase runs ahead of the law, and the middle link loses lock first, at 53 to 60 degrees (the span row). The coupling rate also grows by 5 to 9% from the lower to the upper LO. A design that needs an accurate angle should therefore calibrate on the part, for example with a small probe and one or two aim steps as the array testbench does.
 
-As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.54 MHz gave 6.80 degrees, so k = 3.54 / sin(6.80 deg) = 29.9 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 34.16 and 29.16 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 21.06 MHz. That put vtune1 at 1.138 V, vtune_in at 1.210 V and vtune4 at 1.275 V, and the array locked at 2.4390 GHz with phases of 43.0, 45.3 and 46.1 degrees. This testbench applies no inner trim, so its phases spread by 3.0 degrees rather than the 1.7 of the phase row.
+As an example, the array testbench steers to 45 degrees at 2.44 GHz at tt (run S). A probe of 3.54 MHz gave 6.80 degrees, so k = 3.54 / sin(6.80 deg) = 29.9 MHz. Two aim steps at 0.80 and 0.70 of k sin(45 deg) gave 34.16 and 29.16 degrees, and extending the sine of the phase linearly through them to 45 degrees asked for 21.06 MHz. That put vtune1 at 1.138 V, vtune_in at 1.210 V and vtune4 at 1.275 V, and the array locked at 2.4390 GHz with phases of 43.0, 45.3 and 46.1 degrees. This testbench applies no inner trim, so its phases spread by 3.0 degrees, against 0.5 degrees near 47 degrees and 2.0 degrees over the span in the phase testbench at the same corner and 2.400 GHz.
 
 The range pin switches the wider fine coupler segment in. At tt the coarse range gives 1.77 degrees per MHz of end detuning near zero phase and the fine range 0.70, so fine steering needs about 2.5 times the end detuning for the same small phase. The fine range's span and spread are not rows of the specification; its lock edge is in the table of the next section.
 
@@ -168,7 +172,7 @@ Up to 0.9 of the model's edge the core and the model agree within 3.6 degrees at
 
 model/ewa_array.va is a Verilog-A model of the array for system simulation (compiled with OpenVAF, loaded in ngspice as an OSDI device). It has four Van der Pol oscillators, each with L, C(vt) as a cubic in its tuning voltage, a loss G and the pair's current -a v + b v^3, and a triode channel between like tank nodes of neighbouring VCOs. The model testbench fits every parameter at the corner it runs from runs of the extracted core (README, The model). At tt the card is L = 3.02 nH, G = 2.93 mS, a = 5.21 mS, b = 7.19 mS/V^2 (an amplitude of 0.651 V), C = 1.451 pF at 1.328 V, and a channel of 4.08 mA/V^2 that turns off below 1.541 V (run S).
 
-Steered with the same tuning voltages as the extracted core, the model's adjacent phases agree within 4.62 degrees over the core's locked range at tt (run S). The error grows towards the lock edge, where the model's middle phase runs ahead of the core's. With noise currents sized from .noise of the extracted core, one model VCO reads -117.2 dBc/Hz at 1 MHz and each output of the locked array 7.9 dB less (run S). Four equal oscillators give 6.0 dB, and the four model VCOs run alone differ by 4.7 dB among themselves at 2 MHz, so one record of this length carries a few dB of scatter.
+Steered with the same tuning voltages as the extracted core, the model's adjacent phases agree within 4.47 degrees over the core's locked range from 11 degrees at tt (run S), and the model holds lock wherever the core does. The error grows towards the lock edge, where the model's middle phase runs ahead of the core's. With noise currents sized from .noise of the extracted core, one model VCO reads -117.2 dBc/Hz at 1 MHz and each output of the locked array 7.9 dB less (run S). Four equal oscillators give 6.0 dB, and the four model VCOs run alone differ by 4.7 dB among themselves at 2 MHz, so one record of this length carries a few dB of scatter.
 
 ## Drawn core
 
@@ -189,7 +193,7 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | item | state |
 |---|---|
-| phase_span_wide (stretch) | 54.47 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv, run A): a coupler that stays linear, a lossier tank, and a pair twice as strong. Only the last reaches past 60 degrees, with its three phases some 20 degrees apart, and it needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
+| phase_span_wide (stretch) | 54.45 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv, run A): a coupler that stays linear, a lossier tank, and a pair twice as strong. Only the last reaches past 60 degrees, with its three phases some 20 degrees apart, and it needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
 | device stress (device_stress, the project's own row) | bank A's gate oxide peaks at 2.147 V at fast and 2.151 V at fast, -40 C with the tuning inputs at the supply, against the thin-oxide rating of 1.98 V (stress bench, schematic VCO with ewa_vco_wiring, signoff sim of commit d01d4e1). Every other device class peaks at 1.54 V or less. Its gate feeds sit on vss, so the DC part alone is the supply. Gate biases of 1/8 and 1/4 of the supply met the rating but moved bank A's C-V step into the band, and each then missed model_agreement or phase_noise (design failure notes, VCO and tank). Until this is closed, the measured peak less its 0.17 V of coupled gate swing puts the largest safe tuning voltage near 1.81 V at a 1.98 V supply, an estimate that was not simulated. |
 | bottom of the band at ss with low passives | 2.363 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts on the design with the 56/0.15 pair (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
 
@@ -197,7 +201,7 @@ These items stand in the project's pending list, each with the best figure so fa
 
 | run | command | commit | what it covers |
 |---|---|---|---|
-| S | `.ci/run` on a clean clone (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | ecc567e | every row of the specification, the project's own rows, the model and its noise, and the drawn core's DRC, LVS and size |
+| S | `.ci/run` on a clean clone (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 87076b9 | every row of the specification, the project's own rows, the model and its noise, and the drawn core's DRC, LVS and size |
 | X | `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3` | ee931ba | the same testbenches on the schematic core, for the README's schematic column |
 | T | `make sweep-tuning` | ee931ba | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | ee931ba | lock transient at tt, extracted core |
@@ -206,4 +210,4 @@ These items stand in the project's pending list, each with the best figure so fa
 | W | `make sweep` | ee931ba | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
 | A | `make span-attempts` on the model card of run S | ee931ba | model runs towards the stretch span |
 
-Run S is the sign-off run of the design as it stands. `.ci/run` on clean clones of commits ee931ba and 3771b47, which change only how the testbenches share the cores and search at one crossing, gave every figure again to the last digit. Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
+Run S is the sign-off run of the design as it stands. Its circuits are those of commit ecc567e, and every figure of a testbench that did not change since then is the same to the last digit as in `.ci/run` on a clean clone of that commit. The phase and model testbenches now calibrate every run on its own, start the nominal staircase near 11 degrees and read the spread and the model from there, so their figures moved (span at tt 54.47 to 54.45 degrees, spread at slow 2.61 to 4.69 degrees, model 4.62 to 4.47 degrees). Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).

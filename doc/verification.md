@@ -6,7 +6,7 @@ eiswave-array is signed off by the `signoff` command in two configurations, one 
 
 | configuration | circuit | benches and checks | planted faults |
 |---|---|---|---|
-| signoff/eiswave.toml | ewa_top around the drawn core's extraction, and the blocks without a core as schematics | phase, array, range, tuning, bias_startup, bias_sink, startup, phase_noise, replica, model, model_noise | tail_half_width and inductor_series_r, each caught by startup_margin |
+| signoff/eiswave.toml | ewa_top around the drawn core's extraction, and the blocks without a core as schematics | phase, array, range, tuning, bias_startup, bias_sink, startup, phase_noise, stress, replica, model, model_noise | tail_half_width and inductor_series_r, each caught by startup_margin |
 | signoff/ewa_core.toml | the drawn core | DRC in the kit's KLayout deck and in Magic's full rules, LVS against cells/ewa_core.sp, the extraction check, the tuning bench and the area goal of 0.15 mm2 | dummy_unmirrored, caught by LVS |
 
 Every build remakes the GDS, Magic's extraction and the merged netlist (`make layout`), so neither configuration judges a stale netlist. The benches that hold the core simulate that merged netlist, and with `--schematic` they run on cells/ewa_core.sp instead, which is how the README's column of the schematic core without its drawn wiring was made. The benches of one VCO (startup, phase_noise) add ewa_vco_wiring to a schematic VCO, and the replica bench runs the schematic replica with the schematic couplers on vcg.
@@ -23,15 +23,17 @@ Each planted fault is a patch in tests/faults/. The sign-off command applies it 
 
 Every row is judged at the three corners unless it names its own. The start-up rows run at slow, the phase-noise row at slow with 85 C, and the fine-over-coarse slope, the spread with mismatch, the stretch span and the model rows at tt. The power row is judged at tt, and the array bench prints the slow and fast values beside it. The other crossings of the specification's supply, temperature and process ranges are not part of the sign-off. `make crossings` runs each block's shortest bench at five of them ([Crossings of the specification's ranges](crossings.md)).
 
-Device mismatch enters the sign-off through the phase bench's 10 fixed-seed mismatch samples at tt (phase_spread_mismatch). A sample keeps the inner trim of the nominal calibration at its corner and LO, and it stops at its first step whose mean phase reaches 45 degrees, the last step any row reads.
+Device mismatch enters the sign-off through the phase bench's 10 fixed-seed mismatch samples at tt (phase_spread_mismatch). A sample keeps the nominal trim: it makes the nominal calibration itself, on its own copy of the header with MC_MM_SWITCH set to 0, and reads nothing that another run made. Its staircase starts at 0.60 of the coupling rate (about 37 degrees) and stops at its first step whose mean phase reaches 45 degrees, the last step any row reads. A sample with no locked step of 45 degrees or more, in either sense at either LO, fails with an error that names the sample, the LO and the sense. In the run of commit 87076b9 every sample reached 45.40 degrees or more, and the worst spread was 6.57 degrees (sample 6).
+
+The nominal runs start at 0.20 of the coupling rate, about 11 degrees, and add a step at 0.40. The spread rows read every step from there up to and including the first of 45 degrees or more, and a nominal run whose first step lies above 15 degrees fails. Past 45 degrees the middle link is losing lock, so the spread there is printed as spread_past_45_deg and not judged (7.35 / 9.54 / 5.43 degrees at tt / slow / fast in the same run).
 
 ## Measurement tests
 
-`make unit` runs the pytest tests in tests/ on the inputs in tests/cases/. They cover the measurement package (zero-crossing phase, period-averaged frequency, lock and slip detection, tank and Leeson arithmetic, tuning curves, steering), the phase bench's calibration, the Van der Pol fits of the model bench, the record writers and the parallel-device merge of the extraction.
+`make unit` runs the pytest tests in tests/ on the inputs in tests/cases/. They cover the measurement package (zero-crossing phase, period-averaged frequency, lock and slip detection, spans and spreads with their start and reach bounds, tank and Leeson arithmetic, tuning curves, steering), the phase bench's calibration arithmetic, the model bench's comparison of the core with the model, the Van der Pol fits of the model bench, the record writers and the parallel-device merge of the extraction.
 
 ## Model benches
 
-The model bench (model_agreement) steers the extracted core and the model with exactly the same tuning voltages, on the phase bench's staircase of end detuning at 2.400 GHz (both senses, the phase bench's calibration and inner trim at tt). In a whole sign-off run the core's two staircases are the phase bench's own, which ran on exactly these voltages. The bench prints the largest difference of any adjacent phase over the steps on which the core is locked, 4.62 degrees in the run in `.ci/run` on a clean clone of commit ecc567e. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure ([Design review](design_review.rst), row 29).
+The model bench (model_agreement) calibrates the extracted core itself as a nominal phase run does, takes the model's parameters from its own block runs, and steers the core and the model with exactly the same tuning voltages on the nominal staircase at 2.400 GHz, in both senses. It compares every step on which the core is locked, from the first near 11 degrees to the core's last locked step, and prints the largest difference of any adjacent phase, 4.47 degrees in `.ci/run` on a clean clone of commit 87076b9. A step on which the core is locked and the model is not fails the bench after both are printed, because an unlocked model's phases are arbitrary. In that run the model held lock on every compared step, up to the core's last locked step at +-22.35 MHz, and both lost it at the next step, +-23.24 MHz. The model runs ahead of the core in the middle phase near the lock edge, which sets the figure ([Design review](design_review.rst), row 29). The bench has a 45-minute time-out, since it makes a calibration and two nominal staircases of its own.
 
 The model noise bench (model_array_noise) runs the model alone at 1.25 V of tuning (2.44 GHz at tt) with a noise current across every tank, sized from .noise of the extracted core at its operating point, 16.3 pA/rtHz at a tank port. ngspice's trnoise sources cannot be seeded, so the sources are trrandom Gaussian steps with a fixed seed, each held for 20 ps, whose sigma gives the same density at the carrier. The phases come from zero crossings and their spectra from Welch's method. One VCO is the same model with the couplers taken out. In the run in `.ci/run` on a clean clone of commit ecc567e the single model VCO reads -117.2 dBc/Hz at 1 MHz and each output of the locked array -125.1 dBc/Hz, 7.9 dB lower. That is more than the 6.0 dB of four equal oscillators, because one record of each is short. The four VCOs run alone read -126.0 to -121.3 dBc/Hz at 2 MHz with their fixed seeds. An earlier design with a 56 um pair read 6.2 dB.
 
@@ -40,7 +42,8 @@ The model noise bench (model_array_noise) runs the model alone at 1.25 V of tuni
 | target | what it runs | record | recorded run |
 |---|---|---|---|
 | `make crossings` | each block's shortest bench at five crossings of the specification's ranges | results/crossings.csv and [Crossings of the specification's ranges](crossings.md) | commit 3771b47 |
-| `make vco-mismatch` | 30 mismatch samples of two schematic VCOs with ewa_vco_wiring on one bias block, at tt | results/vco_mismatch.csv | commit ee931ba, its sign-off command run without the layout build |
+| `make vco-mismatch` | 30 mismatch samples of two schematic VCOs with ewa_vco_wiring on one bias block, at tt | results/vco_mismatch.csv | commit f5d4c03 with the bench's new figure difference_mhz not yet committed (its cells are those of f5d4c03) |
+| `make sample-staircase` | three typical mismatch samples of the phase bench on the nominal staircase, from about 11 degrees, extracted core | results/sample_staircase.csv | commit c406ee3, whose uncommitted changes were to two documents only |
 | `make sweep-tuning` | tuning curves of the extracted core at the three corners | results/tuning_curves.csv | commit ee931ba |
 | `make sweep-lock-transient` | the array bench's lock record at tt, extracted core | results/lock_transient.csv | commit ee931ba |
 | `make sweep-phase-noise` | the terms of the phase-noise estimate at slow with 85 C, schematic VCO | results/phase_noise_terms.csv | commit ee931ba |
@@ -51,15 +54,27 @@ vco-mismatch and sweep write their tables even when a row misses, and sweep-tuni
 
 ### Single-VCO mismatch
 
-The vco_mismatch bench places two schematic VCOs on one bias block at the typical steering centre. For every sample it prints the frequency of VCO A, the difference of the two frequencies divided by sqrt(2) (offset_mhz), and the larger AM-to-FM of the two VCOs from a 5% step of every mirrored current. Because of that scaling the sigma of offset_mhz is the frequency sigma of one VCO, and the sigma from VCO to VCO, that of fa - fb, is sqrt(2) times larger.
+The vco_mismatch bench places two schematic VCOs on one bias block at the typical steering centre. For every sample it prints the frequency of VCO A, the difference of the two frequencies (difference_mhz), the same divided by sqrt(2) (offset_mhz), and the larger AM-to-FM of the two VCOs from a 5% step of every mirrored current. The sigma of difference_mhz is the sigma from VCO to VCO, which its row vco_frequency_sigma holds to the plan's 0.3 MHz, and the sigma of offset_mhz is that of one VCO.
 
 | figure | value |
 |---|---|
-| frequency sigma of one VCO | 0.178 MHz |
 | frequency sigma from VCO to VCO | 0.252 MHz |
+| frequency sigma of one VCO | 0.178 MHz |
 | largest AM-to-FM | 14.3 MHz per volt of tank amplitude |
 
-The figures are from the 30 fixed-seed samples of the recorded run (commit ee931ba, schematic VCO with ewa_vco_wiring). 0.178 MHz is the sample sigma of offset_mhz (0.178293 in the record), and 0.252 MHz is sqrt(2) times it, computed from the recorded samples. VCO A alone has a sigma of 0.373 MHz over the samples, because the difference cancels whatever moves both VCOs together, such as the bias block they share. Both frequency sigmas lie below the plan's target of 0.3 MHz, and the AM-to-FM lies below its 100 MHz/V.
+The figures are from the 30 fixed-seed samples of the recorded run (schematic VCO with ewa_vco_wiring). They are the same samples as the earlier record of commit ee931ba, whose one-VCO sigma was the same 0.178 MHz. VCO A alone has a sigma of 0.373 MHz over the samples, because the difference cancels whatever moves both VCOs together, such as the bias block they share. The AM-to-FM lies below the plan's 100 MHz/V.
+
+### Mismatch samples on the nominal staircase
+
+In sign-off a mismatch sample starts near 37 degrees. `make sample-staircase` steers the first three samples of the sign-off's seeds on the nominal staircase instead, from about 11 degrees, and records every step. In each sample the largest spread on the two steps below 37 degrees stays under the largest from 37 degrees up to the first step of 45 degrees:
+
+| sample | spread below 37 deg | spread from 37 deg up to the first step of 45 deg |
+|---|---|---|
+| 1 | 3.25 deg | 4.30 deg |
+| 2 | 2.87 deg | 3.82 deg |
+| 3 | 3.00 deg | 4.75 deg |
+
+The second column gives the figure of the same samples in the sign-off run of commit 87076b9 (4.305, 3.816 and 4.753 degrees), so the samples' shorter staircase misses no larger spread at small phase in these three. Three samples are not a statistic, and the other seven were not run this way.
 
 ### Bias start-up
 
@@ -69,28 +84,28 @@ The plot shows every bias output and vcg from the start of the 10 ns supply ramp
 
 ## CPU and wall time
 
-`.ci/run` on a clean clone of commit ee931ba with an empty HOME, the last CI run, took 42.6 minutes of wall time and 287 CPU minutes (time(1)) on 8 cores. The CI aims at 30 minutes, which this machine does not meet. The phase bench sets the wall time. The layout build and the sign-off command's own checks take the first 4 minutes and the three calibrations the next 7, while five tt mismatch samples wait for theirs. The five samples that start when the nominal runs end take another 11 to 16 minutes, and most other benches run in the last 11. Eight copies of one 20 ns whole-array transient side by side each took 1.67 times the CPU time of one alone (a one-off timing with ngspice -b, [Design failures](failures.md), Benches), so eight busy cores give less than five cores' worth of ngspice here.
+`.ci/run` on a clean clone of commit 87076b9 with an empty HOME took 12.9 minutes of wall time and 89.2 CPU minutes (time -v, user and system) on 8 cores. The same run of commit f5d4c03, on the same machine in the same session and with nothing else running, took 10.1 minutes and 66.8 CPU minutes. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.34 times its CPU time this one would take about 66 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
 
-The table gives the CPU time of one run of each bench at one corner, measured with time(1) around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` on the extracted core while other runs loaded the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 2 CPU minutes, which the figures marked (a) include. A whole sign-off run makes that check once. The last column is the wall time of each run in the CI run of commit ee931ba, read from its run folders, with every run sharing the 8 cores. signoff does not report the CPU time of a run.
+The wall time of each run in the CI run of commit 87076b9, read from its run folders, with every run sharing the 8 cores (signoff does not report the CPU time of a run):
 
-| bench | corner | CPU minutes | runs in a sign-off | wall minutes a run in the last clean CI run (tt / slow / fast) |
-|---|---|---|---|---|
-| phase | tt with two mismatch samples | 31.7 (a) in all: 5 for the calibration the three runs share, the rest for twelve staircases | 3 corners and 10 samples | 20.5 / 20.4 / 18.7 (nominal, four processes each, 7 of it the calibration); samples 1 to 5 26.6 to 28.8, of which 7 waiting for the calibration; samples 6 to 10 10.9 to 16.0 |
-| array | tt | 5.8 (a) | 3 | 5.3 / 5.0 / 4.9 |
-| range | tt | 3.5 (a) | 1 | 3.3 |
-| tuning | tt | 3.2 (a) | 3 here and 3 in ewa_core.toml | 0.8 / 0.9 / 0.7 |
-| bias_startup | tt | 2.4 (a); about 10 s of it in a whole run | 3 | 0.1 / 0.1 / 0.2 |
-| bias_sink | tt | 4.7 (a); about 50 s of it in a whole run | 3 | 0.9 / 0.8 / 0.8 |
-| phase_noise | slow, 85 C | 2.3 | 1 | 3.7 |
-| startup | slow | 0.7 | 1 | 0.8 |
-| replica | tt | 0.06 | 3 | under 0.1 |
-| model | tt | about 1 in a whole run, which reads the phase bench's calibration and its two first-LO staircases of the same nominal circuit, so only the block runs and the model's runs are its own; about 10 (a) alone | 1 | 0.5 |
-| model_noise | tt | 1.1 | 1 | 1.2 |
-| sweep | tt, slow and fast side by side | 99.9 for the whole `make sweep` with its layout build and extraction check, 37.7 minutes of wall time (commit c05c15b) | none, outside CI | not in CI |
+| bench | runs in a sign-off | wall minutes a run |
+|---|---|---|
+| phase | 3 corners and 10 samples | 4.99 / 4.94 / 4.53 at tt / slow / fast, four staircases side by side after the calibration; samples 1 to 5 6.6 to 7.1 while they shared the cores with the nominal runs, samples 6 to 10 4.5 to 5.4 |
+| array | 3 | 1.22 / 1.15 / 1.17 |
+| model | 1 | 2.79 |
+| phase_noise | 1 | 1.39 |
+| range | 1 | 0.76 |
+| model_noise | 1 | 0.35 |
+| bias_sink | 3 | 0.31 / 0.30 / 0.34 |
+| tuning | 3 here and 3 in ewa_core.toml | 0.24 / 0.24 / 0.23 |
+| startup | 1 | 0.23 |
+| stress | 2 (fast at 85 C and -40 C) | 0.17 / 0.18 |
+| bias_startup | 3 | 0.05 / 0.05 / 0.06 |
+| replica | 3 | under 0.1 |
 
-The CPU figures are from commit 7c1210f, but those of phase and tuning are from commit e5be0a8, and those of bias_sink and the model benches from runs of commit d609366, whose tuning bench no longer steps through a tuning curve (the phase bench prints the steepest in-band chord of its own tuning search instead). The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration.
+The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. The CPU time of one run of each bench alone was last measured at commits 7c1210f, e5be0a8 and d609366, on another machine, and is not repeated here.
 
-Earlier runs of `.ci/run` on a clean clone with an empty HOME, on the same 8-core machine:
+Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 
 | commit | wall time | what it showed |
 |---|---|---|
@@ -100,6 +115,9 @@ Earlier runs of `.ci/run` on a clean clone with an empty HOME, on the same 8-cor
 | ecc567e | 45.3 minutes, 285 CPU minutes | SIGNOFF PASS for both configurations, with the nominal runs stepping two staircases at a time and 10 cores given to the whole-circuit configuration ([Design failures](failures.md), Benches) |
 | ee931ba | 42.6 minutes, 287 CPU minutes | SIGNOFF PASS for both configurations with the figures of ecc567e to the last digit, the last CI run above |
 | 3771b47 | 42.3 minutes, with `make crossings` running beside it | SIGNOFF PASS for both configurations with the same figures to the last digit, after adding the array bench's search below 0.9 V and refactoring the phase bench's calibration |
+| f5d4c03 | 21.0 minutes, 146 CPU minutes on another machine of the same kind; 10.1 minutes, 66.8 CPU minutes on the machine of the next two rows | SIGNOFF PASS for both configurations, with the shared calibration |
+| 4d22b8e | 13.0 minutes, 90.2 CPU minutes | SIGNOFF FAIL for eiswave: with bank A's gates on vbg0 the model lost lock where the core held ([Design failures](failures.md), VCO and tank) |
+| 87076b9 | 12.9 minutes, 89.2 CPU minutes | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
 
 ## Lock range and phase against end detuning
 
