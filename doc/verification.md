@@ -84,9 +84,20 @@ The plot shows every bias output and vcg from the start of the 10 ns supply ramp
 
 ## CPU and wall time
 
-`.ci/run` on a clean clone of commit 87076b9 with an empty HOME took 12.9 minutes of wall time and 89.2 CPU minutes (time -v, user and system) on 8 cores. The same run of commit f5d4c03, on the same machine in the same session and with nothing else running, took 10.1 minutes and 66.8 CPU minutes. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.34 times its CPU time this one would take about 66 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
+`.ci/run` on a clean clone with an empty HOME was timed with time -v (user and system CPU time) on one 8-core machine, with nothing else running, for commit f5d4c03 and for this design, one after the other:
 
-The wall time of each run in the CI run of commit 87076b9, read from its run folders, with every run sharing the 8 cores (signoff does not report the CPU time of a run):
+| order | commit | wall time | CPU time |
+|---|---|---|---|
+| 1 | f5d4c03 | 10.1 minutes | 66.8 minutes |
+| 2 | 4d22b8e (bank A's gates on vbg0, taken back) | 13.0 minutes | 90.2 minutes |
+| 3 | 87076b9 | 12.9 minutes | 89.2 minutes |
+| 4 | b63648a (documents only after 87076b9) | 13.8 minutes | 95.7 minutes |
+| 5 | f5d4c03 | 11.1 minutes | 74.3 minutes |
+| 6 | b63648a | 15.0 minutes | 105.0 minutes |
+
+f5d4c03 and b63648a each took 10 to 11% more CPU time the second time, and the figures of runs 3, 4 and 6 are the same to the last digit, so the machine slowed during the session. Against the neighbouring run of f5d4c03 the design takes 1.34 (runs 1 and 3), 1.29 (4 and 5) and 1.41 (5 and 6) times the CPU time, 1.35 on average, against the 1.4 allowed. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.35 times its CPU time this one would take about 67 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
+
+The wall time of each bench's runs in run 3, read from its run folders, with every run sharing the 8 cores (signoff does not report the CPU time of a run):
 
 | bench | runs in a sign-off | wall minutes a run |
 |---|---|---|
@@ -117,7 +128,7 @@ Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 | 3771b47 | 42.3 minutes, with `make crossings` running beside it | SIGNOFF PASS for both configurations with the same figures to the last digit, after adding the array bench's search below 0.9 V and refactoring the phase bench's calibration |
 | f5d4c03 | 21.0 minutes, 146 CPU minutes on another machine of the same kind; 10.1 minutes, 66.8 CPU minutes on the machine of the next two rows | SIGNOFF PASS for both configurations, with the shared calibration |
 | 4d22b8e | 13.0 minutes, 90.2 CPU minutes | SIGNOFF FAIL for eiswave: with bank A's gates on vbg0 the model lost lock where the core held ([Design failures](failures.md), VCO and tank) |
-| 87076b9 | 12.9 minutes, 89.2 CPU minutes | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
+| 87076b9 and b63648a | 12.9 to 15.0 minutes, 89.2 to 105.0 CPU minutes (table above) | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
 
 ## Lock range and phase against end detuning
 
