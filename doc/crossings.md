@@ -14,25 +14,27 @@ crossings/crossings.toml includes the sign-off configuration and adds the two pa
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1 --out build/crossings/CASE_BENCH
 
-by `make crossings` (crossings/run.py) at commit 3771b47, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. The run of commit 7c1210f took 24 minutes of wall time and 47 CPU minutes, two benches at a time.
+by `make crossings` (crossings/run.py) at commit 93b41fd, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup, stress and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. Every figure that the run of commit 3771b47 also made is the same to the last digit, and the stress bench is new. At the two passives corners, which carry no temperature of their own, the stress row's own temperatures (-40 and 85 C) apply. The run of commit 7c1210f took 24 minutes of wall time and 47 CPU minutes, two benches at a time.
 
 ## Results
 
-| case | startup margin (at least 2) | startup swing (at least 0.4 V) | replica phase margin (at least 45 deg) | tuning at the supply (at most 2.30 GHz) | tuning at 0 V (at least 2.60 GHz) | lock time (at most 150 ns) | output swing (at least 0.4 V) | power (at most 60 mW) |
-|---|---|---|---|---|---|---|---|---|
-| slow_hot | 2.185 | 0.453 V | 73.1 deg | 2.194 GHz | 2.657 GHz | 100 ns | 0.439 V | 37.2 mW |
-| fast_cold | 3.302 | 0.541 V | 70.3 deg | 2.280 GHz | 2.708 GHz | 80 ns | 0.509 V | 50.6 mW |
-| fast_hot_low | 2.132 | 0.476 V | 79.6 deg | 2.254 GHz | 2.697 GHz | 95 ns | 0.444 V | 38.7 mW |
-| ss_passives_low | 2.813 | 0.508 V | 73.4 deg | **2.363 GHz** | 2.734 GHz | 80 ns | 0.452 V | 37.9 mW |
-| ff_passives_high | 2.069 | 0.468 V | 71.4 deg | 2.141 GHz | 2.622 GHz | 90 ns | 0.474 V | 48.9 mW |
+| case | startup margin (at least 2) | startup swing (at least 0.4 V) | replica phase margin (at least 45 deg) | tuning at the supply (at most 2.30 GHz) | tuning at 0 V (at least 2.60 GHz) | lock time (at most 150 ns) | output swing (at least 0.4 V) | power (at most 60 mW) | device stress (at most 1.98 V) |
+|---|---|---|---|---|---|---|---|---|---|
+| slow_hot | 2.185 | 0.453 V | 73.1 deg | 2.194 GHz | 2.657 GHz | 100 ns | 0.439 V | 37.2 mW | 1.800 V |
+| fast_cold | 3.302 | 0.541 V | 70.3 deg | 2.280 GHz | 2.708 GHz | 80 ns | 0.509 V | 50.6 mW | **2.151 V** |
+| fast_hot_low | 2.132 | 0.476 V | 79.6 deg | 2.254 GHz | 2.697 GHz | 95 ns | 0.444 V | 38.7 mW | 1.783 V |
+| ss_passives_low | 2.813 | 0.508 V | 73.4 deg | **2.363 GHz** | 2.734 GHz | 80 ns | 0.452 V | 37.9 mW | 1.790 V |
+| ff_passives_high | 2.069 | 0.468 V | 71.4 deg | 2.141 GHz | 2.622 GHz | 90 ns | 0.474 V | 48.9 mW | **2.163 V** |
 
-Figures in bold miss the limit of the specification's row of the same name; those rows are judged at the specification's own corners, where all are met (README). Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget. At ff with passives high 2.44 GHz lies below 0.9 V of common tuning since the pair was widened, and the array bench then searches down to 0.5 V (doc/failures.md, Benches).
+Figures in bold miss the limit of the row of the same name. The specification's rows are judged at its own corners, where all are met (README), and the project's row device_stress misses at fast too. Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget. At ff with passives high 2.44 GHz lies below 0.9 V of common tuning since the pair was widened, and the array bench then searches down to 0.5 V (design failure notes, Benches).
 
 ## What misses, and what is done about it
 
 **Start-up margin at 85 C.** Heat lowers the pair's gm and the tank's Rp together, so with the 56/0.15 pair the margin at the bottom of the tuning range fell to 1.87 to 1.95 at the three hot crossings (commit 7c1210f), against 2.48 at the slow corner, which is cold. Three attempts are recorded below. The first, more tail current from ewa_bias, met the crossings but missed model_agreement in a whole sign-off. The second, a 72/0.15 pair, is now in cells/ and in the drawn core, and the row is met at every crossing (table above).
 
 **Bottom of the band at slow transistors with low passives.** Low capacitors raise the whole band by about 4.5% at slow transistors, so the tuning input at the supply gives 2.363 GHz against at most 2.30 (2.374 GHz with the 56/0.15 pair). Covering both passives-against-transistors crossings needs a ratio of 2.60 / 2.30 = 1.130 from the bottom at ss with passives low to the top at ff with passives high (2.622 GHz), against 1.110 now: about 4% more capacitance ratio, which raises Kvco and the FM noise with it. Two of the three attempts below reach the bottom, and both then miss the phase-noise row at slow, 85 C through the higher Kvco, so the row stays in signoff/pending as crossing_tuning_low.
+
+**Bank A's gate oxide at fast and high supply.** With the tuning input at the supply, bank A's oxide holds the supply plus the coupled gate swing, 2.151 V at ff, 1.98 V, -40 C and 2.163 V with passives high, against the 1.98 V rating. At 1.62 V every case stays at or below 1.80 V. The row is on the pending list with three recorded attempts at a gate bias (Design failures, VCO and tank).
 
 No crossing is kept as a row of the project's configuration: those that are met need no guard beyond the specification's corners, and a new corner would run every row without a corner list, the phase bench among them.
 
@@ -107,4 +109,4 @@ T2 and T3 both reach the bottom of the band, and both miss the phase-noise row a
 
 ## Earlier run
 
-A first run at commit f08543e, with a first widening of the array bench's tuning search to 1.0 to 1.5 V not yet committed, found that search still too narrow: at fast_cold and ff_passives_high 2.44 GHz lay outside it, so those array rows had no value. The search now runs from 0.9 V up to the supply (doc/failures.md, Benches). Its other figures are those of the table above, but for array swings that differ by up to 0.6 mV.
+A first run at commit f08543e, with a first widening of the array bench's tuning search to 1.0 to 1.5 V not yet committed, found that search still too narrow: at fast_cold and ff_passives_high 2.44 GHz lay outside it, so those array rows had no value. The search now runs from 0.9 V up to the supply (design failure notes, Benches). Its other figures are those of the table above, but for array swings that differ by up to 0.6 mV.
