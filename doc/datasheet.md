@@ -53,7 +53,7 @@ Every row of the electrical characteristics is judged at these three corners, or
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 85 C | low |
 
-The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. One figure misses there, and it is listed under open items.
+The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. Two figures miss there, the bottom of the band at ss with low passives and bank A's oxide stress (2.163 V at ff, 1.98 V, -40 C with passives high), and both are listed under open items.
 
 ## Electrical characteristics
 
@@ -206,7 +206,7 @@ These items stand in the project's pending list, each with the best figure so fa
 | T | `make sweep-tuning` | ee931ba | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | ee931ba | lock transient at tt, extracted core |
 | N | `make sweep-phase-noise` | ee931ba | phase-noise terms, slow corner at 85 C, schematic VCO |
-| C | `make crossings` | 3771b47 | each block's shortest testbench at five crossings of the specification's ranges |
+| C | `make crossings` | 93b41fd | each block's shortest testbench at five crossings of the specification's ranges, with the stress testbench |
 | W | `make sweep` | ee931ba | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
 | A | `make span-attempts` on the model card of run S | ee931ba | model runs towards the stretch span |
 

@@ -41,7 +41,7 @@ The model noise bench (model_array_noise) runs the model alone at 1.25 V of tuni
 
 | target | what it runs | record | recorded run |
 |---|---|---|---|
-| `make crossings` | each block's shortest bench at five crossings of the specification's ranges | results/crossings.csv and [Crossings of the specification's ranges](crossings.md) | commit 3771b47 |
+| `make crossings` | each block's shortest bench at five crossings of the specification's ranges | results/crossings.csv and [Crossings of the specification's ranges](crossings.md) | commit 93b41fd (3771b47 before the stress bench, with the same figures) |
 | `make vco-mismatch` | 30 mismatch samples of two schematic VCOs with ewa_vco_wiring on one bias block, at tt | results/vco_mismatch.csv | commit f5d4c03 with the bench's new figure difference_mhz not yet committed (its cells are those of f5d4c03) |
 | `make sample-staircase` | three typical mismatch samples of the phase bench on the nominal staircase, from about 11 degrees, extracted core | results/sample_staircase.csv | commit c406ee3, whose uncommitted changes were to two documents only |
 | `make sweep-tuning` | tuning curves of the extracted core at the three corners | results/tuning_curves.csv | commit ee931ba |
