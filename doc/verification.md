@@ -97,24 +97,25 @@ The plot shows every bias output and vcg from the start of the 10 ns supply ramp
 
 f5d4c03 and b63648a each took 10 to 11% more CPU time the second time, and the figures of runs 3, 4 and 6 are the same to the last digit, so the machine slowed during the session. Against the neighbouring run of f5d4c03 the design takes 1.34 (runs 1 and 3), 1.29 (4 and 5) and 1.41 (5 and 6) times the CPU time, 1.35 on average, against the 1.4 allowed. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.35 times its CPU time this one would take about 67 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
 
-The wall time of each bench's runs in run 3, read from its run folders, with every run sharing the 8 cores (signoff does not report the CPU time of a run):
+The table gives the CPU time of one run of each bench at one corner, measured with time -v around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` of commit da95571 (whose benches are those of b63648a), three lanes of such runs side by side on the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 1.1 CPU minutes, which the figures marked (a) include and a whole sign-off makes once. The CPU time of a mismatch sample is half the difference between a tt run with two samples (20.2 CPU minutes) and one without. The last column is the wall time of each run in run 3 above, read from its run folders, with every run sharing the 8 cores; signoff does not report the CPU time of a run.
 
-| bench | runs in a sign-off | wall minutes a run |
-|---|---|---|
-| phase | 3 corners and 10 samples | 4.99 / 4.94 / 4.53 at tt / slow / fast, four staircases side by side after the calibration; samples 1 to 5 6.6 to 7.1 while they shared the cores with the nominal runs, samples 6 to 10 4.5 to 5.4 |
-| array | 3 | 1.22 / 1.15 / 1.17 |
-| model | 1 | 2.79 |
-| phase_noise | 1 | 1.39 |
-| range | 1 | 0.76 |
-| model_noise | 1 | 0.35 |
-| bias_sink | 3 | 0.31 / 0.30 / 0.34 |
-| tuning | 3 here and 3 in ewa_core.toml | 0.24 / 0.24 / 0.23 |
-| startup | 1 | 0.23 |
-| stress | 2 (fast at 85 C and -40 C) | 0.17 / 0.18 |
-| bias_startup | 3 | 0.05 / 0.05 / 0.06 |
-| replica | 3 | under 0.1 |
+| bench | corner | CPU minutes a run | runs in a sign-off | wall minutes a run in run 3 |
+|---|---|---|---|---|
+| phase | tt, nominal | 9.83 (a) | 3 corners | 4.99 / 4.94 / 4.53 at tt / slow / fast, four staircases side by side after the calibration |
+| phase | tt, one mismatch sample | 5.2 | 10 samples | 6.6 to 7.1 for samples 1 to 5, which shared the cores with the nominal runs, 4.5 to 5.4 for samples 6 to 10 |
+| model | tt | 6.29 (a) | 1 | 2.79 |
+| array | tt | 2.46 (a) | 3 | 1.22 / 1.15 / 1.17 |
+| range | tt | 1.94 (a) | 1 | 0.76 |
+| model_noise | tt | 1.61 (a) | 1 | 0.35 |
+| bias_sink | tt | 1.59 (a) | 3 | 0.31 / 0.30 / 0.34 |
+| phase_noise | slow, 85 C | 1.42 | 1 | 1.39 |
+| tuning | tt | 1.39 (a) | 3 here and 3 in ewa_core.toml | 0.24 / 0.24 / 0.23 |
+| bias_startup | tt | 1.17 (a) | 3 | 0.05 / 0.05 / 0.06 |
+| stress | fast, 85 C | 0.39 | 2 (fast at 85 C and -40 C) | 0.17 / 0.18 |
+| startup | slow | 0.29 | 1 | 0.23 |
+| replica | tt | 0.03 | 3 | under 0.1 |
 
-The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. The CPU time of one run of each bench alone was last measured at commits 7c1210f, e5be0a8 and d609366, on another machine, and is not repeated here.
+The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. Outside CI, `make sweep` took 99.9 CPU minutes and 37.7 minutes of wall time for commit c05c15b on another machine, and it was not run again here.
 
 Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 
