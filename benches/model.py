@@ -321,8 +321,9 @@ def main():
         print(f"# model lock edge: {'beyond the staircase' if edge is None else f'{edge / 1e6:+.2f} MHz'}")
     if not errors:
         raise MeasureError("no locked step of the core to compare with")
-    first = min(abs(float(np.mean(s.phases_deg))) for sense in (+1, -1) for s in core[sense][0][:1])
-    print(f"# compared on {len(errors)} steps from {first:.2f} deg")
+    # both senses must start at a small phase
+    first = max(abs(float(np.mean(core[sense][0][0].phases_deg))) for sense in (+1, -1))
+    print(f"# compared on {len(errors)} steps from {first:.2f} deg or less")
 
     report("coupling_mhz", k_hz / 1e6)
     report("inductance_nh", values["L"] * 1e9)
