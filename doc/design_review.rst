@@ -200,5 +200,5 @@ The plan was reviewed before design by readers who had only the requirements and
    * - 38
      - The calibration simulated about 1.9 us of the whole array, and fourteen runs now make one. The model bench's 20-minute time-out could not hold a calibration and two staircases on a slower machine.
      - high
-     - The calibration simulates 1.06 us: no zero-phase trim, since the steered trim starts from no inner offset; a search of eight levels from 0.8 V; one steered run a LO, because the two senses' errors differed by at most 0.034 degrees; and steered steps of 120 and 80 ns. Each change gave the same figures within 0.03 degrees at tt and slow, while shorter probe runs did not and were kept at 100 ns (Design failures, Benches). The model bench has 45 minutes. `.ci/run` on clean clones, alternated on one machine, took 89.2 to 105.0 CPU minutes for this design against 66.8 and 74.3 for commit f5d4c03, 1.29 to 1.41 times the neighbouring run of f5d4c03 and 1.35 on average, against the 1.4 allowed. The machine slowed by 11% during those runs.
+     - The calibration simulates 1.06 us: no zero-phase trim, since the steered trim starts from no inner offset; a search of eight levels from 0.8 V; one steered run a LO, because the two senses' errors differed by at most 0.034 degrees; and steered steps of 120 and 80 ns. Each change gave the same figures within 0.03 degrees at tt and slow, while shorter probe runs did not and were kept at 100 ns (Design failures, Benches). The model bench has 45 minutes. `.ci/run` on clean clones, alternated on one machine, took 89.2 to 115.2 CPU minutes for this design against 66.8 to 87.8 for commit f5d4c03, 1.29 to 1.41 times the neighbouring run of f5d4c03 and 1.34 on average, against the 1.4 allowed. The machine slowed during those runs (Verification, CPU and wall time).
      - .ci/run under time -v (Verification, CPU and wall time)

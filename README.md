@@ -62,7 +62,7 @@ signoff/pending holds six rows: device_stress and the bottom of the band at ss w
 
 Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit 87076b9 with an empty HOME (SIGNOFF PASS for ewa_core, SIGNOFF OPEN for eiswave with only device_stress open). Its circuits are those of commit ecc567e, and every bench that did not change since gave the same figures as in that commit's run. Schematic core without its drawn wiring: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, from 0.20 of it (about 11 degrees) in the nominal runs and from 0.60 (about 37 degrees) in the mismatch samples. The inner input is trimmed for each LO at 0.69 of it (46 to 49 degrees), once per corner on nominal devices, and every run, a sample too, makes that calibration for itself. The spread row's worst figure, 4.69 degrees at slow, is the first step at 2.4835 GHz, where the trim made near 47 degrees leaves the ends and the inner VCOs apart. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
 
-`.ci/run` on a clean clone of commit 87076b9 with an empty HOME took 12.9 minutes of wall time and 89.2 CPU minutes on 8 cores, and two more runs of the same design 13.8 and 15.0 minutes. Against runs of commit f5d4c03 beside them on the same machine the benches that now calibrate themselves cost 1.29 to 1.41 times the CPU time, 1.35 on average. The [verification page](doc/verification.md) gives the time of every bench and of the earlier CI runs.
+`.ci/run` on a clean clone of commit 87076b9 with an empty HOME took 12.9 minutes of wall time and 89.2 CPU minutes on 8 cores, and later runs of the same benches up to 16.4 minutes as the machine slowed. Against runs of commit f5d4c03 beside them on the same machine the benches that now calibrate themselves cost 1.29 to 1.41 times the CPU time, 1.34 on average. The [verification page](doc/verification.md) gives the time of every bench and of the earlier CI runs.
 
 ## Use
 

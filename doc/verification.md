@@ -94,8 +94,10 @@ The plot shows every bias output and vcg from the start of the 10 ns supply ramp
 | 4 | b63648a (documents only after 87076b9) | 13.8 minutes | 95.7 minutes |
 | 5 | f5d4c03 | 11.1 minutes | 74.3 minutes |
 | 6 | b63648a | 15.0 minutes | 105.0 minutes |
+| 7 | e4d0d1a (the model bench's first-step check on both senses) | 16.4 minutes | 115.2 minutes |
+| 8 | f5d4c03 | 13.0 minutes | 87.8 minutes |
 
-f5d4c03 and b63648a each took 10 to 11% more CPU time the second time, and the figures of runs 3, 4 and 6 are the same to the last digit, so the machine slowed during the session. Against the neighbouring run of f5d4c03 the design takes 1.34 (runs 1 and 3), 1.29 (4 and 5) and 1.41 (5 and 6) times the CPU time, 1.35 on average, against the 1.4 allowed. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.35 times its CPU time this one would take about 67 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
+f5d4c03 took 66.8, 74.3 and 87.8 CPU minutes in runs 1, 5 and 8, and the figures of runs 3, 4, 6 and 7 are the same to the last digit, so the machine slowed during the session. Against the neighbouring run of f5d4c03 the design takes 1.34 (runs 1 and 3), 1.29 (4 and 5), 1.41 (5 and 6) and 1.31 (7 and 8) times the CPU time, 1.34 on average, against the 1.4 allowed. The difference is what it costs that every run now makes what it needs itself: the ten mismatch samples and the model bench each calibrate themselves, the nominal staircases start near 11 degrees, and the model bench steers the core itself. The calibration was made cheaper to pay for it. It simulates 1.06 us of the whole array instead of 1.9 us, with no zero-phase trim, a search of eight levels instead of ten, one steered run a LO instead of one a sense and steered steps of 120 and 80 ns instead of 150 and 100 ns, and each of those changes gave the same figures within 0.03 degrees at tt and slow ([Design failures](failures.md), Benches). The CI aims at 30 minutes. CI must also finish within its 120 minutes on a machine with only 2 cores. That was not run here, but the run of f5d4c03 held to 2 cores took 49.5 minutes where it took 146 CPU minutes on 8 cores (architecture, CPU budget), so at 1.34 times its CPU time this one would take about 66 minutes there, an estimate. Absolute times move between machines of the same kind (the run of f5d4c03 took 21.0 minutes and 146 CPU minutes on another one), so a change is measured against the last landing on the same machine.
 
 The table gives the CPU time of one run of each bench at one corner, measured with time -v around `signoff sim signoff/eiswave.toml BENCH --corner C -j 1` of commit da95571 (whose benches are those of b63648a), three lanes of such runs side by side on the 8-core machine, so the figures are on the high side. A `signoff sim` of a bench that holds the core first checks the extracted core against its schematic, about 1.1 CPU minutes, which the figures marked (a) include and a whole sign-off makes once. The CPU time of a mismatch sample is half the difference between a tt run with two samples (20.2 CPU minutes) and one without. The last column is the wall time of each run in run 3 above, read from its run folders, with every run sharing the 8 cores; signoff does not report the CPU time of a run.
 
@@ -129,7 +131,7 @@ Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 | 3771b47 | 42.3 minutes, with `make crossings` running beside it | SIGNOFF PASS for both configurations with the same figures to the last digit, after adding the array bench's search below 0.9 V and refactoring the phase bench's calibration |
 | f5d4c03 | 21.0 minutes, 146 CPU minutes on another machine of the same kind; 10.1 minutes, 66.8 CPU minutes on the machine of the next two rows | SIGNOFF PASS for both configurations, with the shared calibration |
 | 4d22b8e | 13.0 minutes, 90.2 CPU minutes | SIGNOFF FAIL for eiswave: with bank A's gates on vbg0 the model lost lock where the core held ([Design failures](failures.md), VCO and tank) |
-| 87076b9 and b63648a | 12.9 to 15.0 minutes, 89.2 to 105.0 CPU minutes (table above) | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
+| 87076b9, b63648a and e4d0d1a | 12.9 to 16.4 minutes, 89.2 to 115.2 CPU minutes (table above) | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
 
 ## Lock range and phase against end detuning
 
