@@ -21,9 +21,9 @@ SAMPLE = re.compile(r"_sample_(\d+)$")
 
 def read_steps(log):
     """Steps of every staircase in one run's log: {(lo, sense): [(detuning_mhz, locked, phases)]}."""
-    text = pathlib.Path(log).read_text(errors="replace") if pathlib.Path(log).is_file() else None
-    if text is None:
+    if not pathlib.Path(log).is_file():
         raise MeasureError(f"{log}: no such file")
+    text = pathlib.Path(log).read_text(errors="replace")
     stairs = {}
     for line in text.splitlines():
         found = STEP.match(line)

@@ -74,7 +74,7 @@ The project needs the sign-off command `signoff` (it is installed on the project
 | `make model` | compiles the Van der Pol model with OpenVAF (build/ewa_array.osdi) |
 | `make demo` | the whole array at typical, steered to 45 degrees at 2.44 GHz, with its frequency, swings and phases |
 | `make unit` | the measurement tests alone |
-| `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs; `.ci/run` prints signoff/pending after it) |
+| `make test` | the measurement tests, then both sign-off configurations side by side (the command that CI runs; `.ci/run` prints signoff/pending after it and then repeats the verdict lines) |
 | `make plot` | doc/ewa_core.png from the drawn core |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (results/crossings.csv, doc/crossings.md) |
 | `make vco-mismatch` | 30 mismatch samples of two VCOs on one bias block, outside CI (results/vco_mismatch.csv) |
