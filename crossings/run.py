@@ -20,6 +20,7 @@ CASES = (
     ("slow_hot", "slow", ("temp=85",), "ss, 1.62 V, 85 C"),
     ("fast_cold", "fast", ("temp=-40",), "ff, 1.98 V, -40 C"),
     ("fast_hot_low", "fast", ("vdd=1.62", "temp=85"), "ff, 1.62 V, 85 C"),
+    ("fast_cold_low", "fast", ("vdd=1.62", "temp=-40"), "ff, 1.62 V, -40 C"),
     ("ss_passives_low", "ss_passives_low", (), "ss, 1.62 V, -40 C, res and cap low"),
     ("ff_passives_high", "ff_passives_high", (), "ff, 1.98 V, 85 C, res and cap high"),
 )
