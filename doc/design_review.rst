@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, row 31 from the crossings of the specification's ranges, and rows 32 to 38 from the review of the drawn core and the model at commit f5d4c03. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465, except where a row names a later run; rows 15 on name their own source, by the bench the last column names.
+The plan was reviewed before design by readers who had only the requirements and the plan, and a second set of cases came from a later reading of the plan. Each row gives the failing case, its severity, what the design does about it and the test or run that covers it. Rows 1 to 10 are from the first review, rows 11 to 14 from the second, rows 15 to 25 from the review of the first cut and of the plan for the corners and the drawn core, row 26 from the extracted core's sign-off runs, rows 27 to 29 from building the model, row 30 from the loop-gain bench of the bias block's power-up sinks, row 31 from the crossings of the specification's ranges, rows 32 to 38 from the review of the drawn core and the model at commit f5d4c03, and row 39 from a crossing found later. Figures in rows 1 to 14 are schematic results from the sign-off run of commit 1d68465, except where a row names a later run; rows 15 on name their own source, by the bench the last column names.
 
 .. list-table::
    :header-rows: 1
@@ -202,3 +202,8 @@ The plan was reviewed before design by readers who had only the requirements and
      - high
      - The calibration simulates 1.06 us: no zero-phase trim, since the steered trim starts from no inner offset; a search of eight levels from 0.8 V; one steered run a LO, because the two senses' errors differed by at most 0.034 degrees; and steered steps of 120 and 80 ns. Each change gave the same figures within 0.03 degrees at tt and slow, while shorter probe runs did not and were kept at 100 ns (Design failures, Benches). The model bench has 45 minutes. `.ci/run` on clean clones, alternated on one machine, took 89.2 to 115.2 CPU minutes for this design against 66.8 to 87.8 for commit f5d4c03, 1.29 to 1.41 times the neighbouring run of f5d4c03 and 1.34 on average, against the 1.4 allowed. The machine slowed during those runs (Verification, CPU and wall time).
      - .ci/run under time -v (Verification, CPU and wall time)
+   * - 39
+     - The crossings skipped ff, 1.62 V, -40 C, where bank C stays short of inversion at full tuning and the band bottoms at 2.3245 GHz.
+     - medium
+     - Three gate-tap attempts met it and lost model_agreement, so it is pending.
+     - tuning bench

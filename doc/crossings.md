@@ -1,12 +1,13 @@
 # Crossings of the specification's ranges
 
-The specification's corners put slow transistors with a low, cold supply and fast ones with a high, hot supply, with the passives on the same side (slow: resistors and capacitors high; fast: low). The ranges allow other crossings too. Each block's shortest bench was run once at five of them, outside CI:
+The specification's corners put slow transistors with a low, cold supply and fast ones with a high, hot supply, with the passives on the same side (slow: resistors and capacitors high; fast: low). The ranges allow other crossings too. Each block's shortest bench was run once at six of them, outside CI:
 
 | case | transistors | supply | temperature | resistors and capacitors | how it is reached |
 |---|---|---|---|---|---|
 | slow_hot | ss | 1.62 V | 85 C | high | corner slow with `--at temp=85` |
 | fast_cold | ff | 1.98 V | -40 C | low | corner fast with `--at temp=-40` |
 | fast_hot_low | ff | 1.62 V | 85 C | low | corner fast with `--at vdd=1.62 --at temp=85` |
+| fast_cold_low | ff | 1.62 V | -40 C | low | corner fast with `--at vdd=1.62 --at temp=-40` |
 | ss_passives_low | ss | 1.62 V | -40 C | low | corner ss_passives_low of crossings/crossings.toml |
 | ff_passives_high | ff | 1.98 V | 85 C | high | corner ff_passives_high of crossings/crossings.toml |
 
@@ -14,7 +15,7 @@ crossings/crossings.toml includes the sign-off configuration and adds the two pa
 
     signoff sim crossings/crossings.toml BENCH --corner CORNER [--at ...] --samples 0 -j 1 --out build/crossings/CASE_BENCH
 
-by `make crossings` (crossings/run.py) at commit 93b41fd, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup, stress and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. Every figure that the run of commit 3771b47 also made is the same to the last digit, and the stress bench is new. At the two passives corners, which carry no temperature of their own, the stress row's own temperatures (-40 and 85 C) apply. The run of commit 7c1210f took 24 minutes of wall time and 47 CPU minutes, two benches at a time.
+by `make crossings` (crossings/run.py) at commit f531cdf, which wrote results/crossings.csv with every row, its verdict and the command. tuning and array simulated the extracted core; startup, stress and replica hold no core and simulated the schematic VCO with ewa_vco_wiring and the schematic replica. Every figure of the five cases that the run of commit 93b41fd also made is the same to the last digit, and fast_cold_low is new. At the two passives corners, which carry no temperature of their own, the stress row's own temperatures (-40 and 85 C) apply. Each tuning run also prints the project's row tuning_low_fast_cold, which signoff runs at that row's 1.62 V and -40 C wherever the case leaves the supply or the temperature free, so the table holds those lines too. The run took 16.1 minutes of wall time and 29.9 CPU minutes, two benches at a time, on an 8-core machine that other runs shared.
 
 ## Results
 
@@ -23,10 +24,11 @@ by `make crossings` (crossings/run.py) at commit 93b41fd, which wrote results/cr
 | slow_hot | 2.185 | 0.453 V | 73.1 deg | 2.194 GHz | 2.657 GHz | 100 ns | 0.439 V | 37.2 mW | 1.800 V |
 | fast_cold | 3.302 | 0.541 V | 70.3 deg | 2.280 GHz | 2.708 GHz | 80 ns | 0.509 V | 50.6 mW | **2.151 V** |
 | fast_hot_low | 2.132 | 0.476 V | 79.6 deg | 2.254 GHz | 2.697 GHz | 95 ns | 0.444 V | 38.7 mW | 1.783 V |
+| fast_cold_low | 3.318 | 0.523 V | 71.5 deg | **2.3245 GHz** | 2.689 GHz | 85 ns | 0.484 V | 38.6 mW | 1.786 V |
 | ss_passives_low | 2.813 | 0.508 V | 73.4 deg | **2.363 GHz** | 2.734 GHz | 80 ns | 0.452 V | 37.9 mW | 1.790 V |
 | ff_passives_high | 2.069 | 0.468 V | 71.4 deg | 2.141 GHz | 2.622 GHz | 90 ns | 0.474 V | 48.9 mW | **2.163 V** |
 
-Figures in bold miss the limit of the row of the same name. The specification's rows are judged at its own corners, where all are met (README), and the project's row device_stress misses at fast too. Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget. At ff with passives high 2.44 GHz lies below 0.9 V of common tuning since the pair was widened, and the array bench then searches down to 0.5 V (design failure notes, Benches).
+Figures in bold miss the limit of the row of the same name. The specification's rows are judged at its own corners, where all are met (README), and the project's row device_stress misses at fast too. The bottom of the band misses at ff, 1.62 V, -40 C. Every block works at every crossing: each VCO starts and swings, the replica loop is stable, and the array locks at 2.44 GHz, 45 degrees, well within the lock budget. At ff with passives high 2.44 GHz lies below 0.9 V of common tuning since the pair was widened, and the array bench then searches down to 0.5 V (design failure notes, Benches).
 
 ## What misses, and what is done about it
 
@@ -34,9 +36,11 @@ Figures in bold miss the limit of the row of the same name. The specification's 
 
 **Bottom of the band at slow transistors with low passives.** Low capacitors raise the whole band by about 4.5% at slow transistors, so the tuning input at the supply gives 2.363 GHz against at most 2.30 (2.374 GHz with the 56/0.15 pair). Covering both passives-against-transistors crossings needs a ratio of 2.60 / 2.30 = 1.130 from the bottom at ss with passives low to the top at ff with passives high (2.622 GHz), against 1.110 now: about 4% more capacitance ratio, which raises Kvco and the FM noise with it. Two of the three attempts below reach the bottom, and both then miss the phase-noise row at slow, 85 C through the higher Kvco, so the row stays in signoff/pending as crossing_tuning_low.
 
+**Bottom of the band at fast transistors, low supply and cold.** At ff, 1.62 V, -40 C with the fast corner's own passives the tuning input at the supply gives 2.3245 GHz against at most 2.30. Bank C's gates sit at 5/8 of the supply, so with the tuning input at the supply its oxide holds only 3/8 of it, 0.61 V, which the cold threshold leaves short of inversion, and the low MIM capacitance raises the band. The earlier runs took ff cold only at 1.98 V (2.280 GHz) and ff at 1.62 V only hot (2.254 GHz). Three attempts at the gate taps met the bottom there (2.2821 GHz at best), and each lost model_agreement at tt (Design failures, VCO and tank), so the taps are unchanged and the row stays in signoff/pending as tuning_low_fast_cold.
+
 **Bank A's gate oxide at fast and high supply.** With the tuning input at the supply, bank A's oxide holds the supply plus the coupled gate swing, 2.151 V at ff, 1.98 V, -40 C and 2.163 V with passives high, against the 1.98 V rating. At 1.62 V every case stays at or below 1.80 V. The row is on the pending list with three recorded attempts at a gate bias (Design failures, VCO and tank).
 
-No crossing is kept as a row of the project's configuration: those that are met need no guard beyond the specification's corners, and a new corner would run every row without a corner list, the phase bench among them.
+Only fast_cold_low is kept as a row of the project's configuration, tuning_low_fast_cold, which runs the tuning bench at the fast corner with 1.62 V and -40 C. The crossings that are met need no guard beyond the specification's corners, and a new corner would run every row without a corner list, the phase bench among them.
 
 ## Attempts at the two misses
 

@@ -26,6 +26,16 @@ Each entry is a failure met while designing, with its cause and the fix. Every f
 
 The stress peaks are at fast, 85 C and -40 C, with the tuning input at the supply. With G2 the core's coupling rate at tt rose from 29.84 to 30.27 MHz while the model's coupler and tank barely moved (908 to 909 ohm, 2.93 to 2.94 mS), which fits the model's phases running further ahead of the core's, 5.8% at the first step against 4.6%, until its middle link loses lock first. The gate feeds went back to vss, and device_stress stays on the pending list with its figure.
 
+**Bottom of the band above 2.30 GHz at ff, 1.62 V, -40 C.** With the tuning input at the supply, bank B's gates on vbg1 see 5/8 of the supply across the oxide and bank C's gates on vbg2 only 3/8 of it, 0.61 V at 1.62 V. Cold raises the varactor threshold, so bank C and part of bank B are still short of inversion at the top of the tuning range, and the fast corner's low MIM capacitance raises the whole band on top of that. The tuning bench reads 2.3245 GHz there against at most 2.30 (extracted core, `signoff sim signoff/eiswave.toml tuning --corner fast` of commit 8e521a2, and make crossings of commit f531cdf). The crossings run had taken ff cold only at 1.98 V and ff at 1.62 V only hot, so the case was never simulated. It is now the project's row tuning_low_fast_cold. Three attempts changed ewa_bias alone, each in a development copy of commit 8e521a2 with `signoff sim` of the benches named:
+
+| attempt | change | tuning_low_fast_cold | what it cost |
+|---|---|---|---|
+| A1 | vbg1 at 1/3 and vbg2 at 1/2 of the supply, from a divider of the same 300 ohm units at 3 mA | 2.2821 GHz, met | phase_noise -113.40 dBc/Hz at a peak Kvco of 0.471 GHz/V, spans 54.24 / 57.90 / 52.47 deg and spreads 2.29 / 4.44 / 2.25 deg at tt / slow / fast (nominal runs), lock time 90 / 95 / 90 ns, power 44.77 mW, device stress 2.1495 V, but model_agreement 5.404 deg against at most 5 |
+| A2 | behavioural taps at k vdd less the Vsg of a pfet_01v8 5/0.15 diode at 0.5 uA, with k chosen so that both taps keep their values at ss, 1.62 V, 85 C and fall about 0.3 V by -40 C, to see whether taps that follow the varactor threshold keep the other rows before building them | 2.282 GHz on one schematic VCO with ewa_vco_wiring in a scratch deck | model_agreement 5.507 deg; at fast the taps rose 0.25 V, the tuning curve flattened mid-band and the phase bench stopped with 2.400 GHz below its tuned range (2.4173 to 2.5527 GHz); peak Kvco at slow 0.66 GHz/V |
+| A3 | vbg1 at 17/50 and vbg2 at 13/25 of the supply, from a divider at 4.1 mA, with a quiet copy of it giving each power-up sink its own reference | 2.2892 GHz, met | phase_noise -113.47 dBc/Hz at 0.458 GHz/V, bias_sink 79.0 / 50.9 deg, bias_startup 29.51 ns at slow, but model_agreement 5.194 deg; phase, array and stress benches not run |
+
+Every attempt that lowers the taps meets the row and keeps phase_noise, and each loses model_agreement. Its largest difference lies on the core's last locked step, 0.75 of the coupling rate, where the model's middle phase runs ahead of the core's (design review, row 29), and it moves by up to a degree for tens of mV on the taps at tt. With ideal tap sources in place of the divider, ten tap pairs around A1 and A3 read 4.38 to 6.32 deg, or the model lost lock before the core (four pairs). The three pairs under 5 deg met this row by 0.4 to 10.6 MHz, and A3 builds the one with the widest margin, which read 4.68 deg with ideal taps and 5.19 deg on the divider. The taps stay at 3/8 and 5/8, and the row stands on the pending list with its figure.
+
 ## Coupling
 
 **Couplers pull about half as hard as their DC resistance says.** With 0.35 V of common swing on both terminals, a coupler at 0.3 to 0.5 V of overdrive is nearly off at the negative peaks. A 6.4/0.15 segment at 1 kohm DC gave a coupling rate of about 12 MHz against 23 MHz planned. The coarse segment was widened to 10/0.15 (fine 16/0.15), the replica reference set to 1.0 kohm, and the phase bench measures the coupling rate instead of assuming it.
