@@ -34,6 +34,7 @@ All figures are ngspice runs with the kit's models. The first table holds the be
 | smallest output swing, peak differential | at least 0.4 V | 0.464 / no value (a) / 0.463 V | 0.472 / 0.458 / 0.469 V | tt / slow / fast | array |
 | total power | at most 60 mW | 43.4 mW (50.2 at fast) | 43.4 mW (37.0 / 50.4 at slow / fast) | tt | array |
 | free-running frequency, tuning at the supply | at most 2.30 GHz | **2.393 / 2.450 / 2.393** GHz (a) | 2.229 / 2.266 / 2.234 GHz | tt / slow / fast | tuning |
+| the same at ff, 1.62 V, -40 C (project's own row tuning_low_fast_cold, **missed**, on the pending list) | at most 2.30 GHz | not run | **2.3245 GHz** | fast at 1.62 V, -40 C | tuning |
 | free-running frequency, tuning at 0 V | at least 2.60 GHz | 3.036 / 2.988 / 3.072 GHz (a) | 2.682 / 2.642 / 2.714 GHz | tt / slow / fast | tuning |
 | bias outputs and vcg within 2% (project's own row) | at most 30 ns | 25.8 / 29.9 / 26.9 ns | 24.8 / 29.5 / 28.6 ns | tt / slow / fast | bias_startup |
 | power-up sink loops, worst phase margin (project's own rows) | at least 45 deg | vbg1 71.6 / 75.5 / 69.2, vbg2 55.1 / 59.7 / 51.0 deg | vbg1 71.6 / 75.6 / 69.3, vbg2 54.4 / 59.3 / 50.5 deg | tt / slow / fast | bias_sink |
@@ -54,15 +55,15 @@ The benches of one VCO (startup, phase_noise, stress) hold no core. They simulat
 
 (a) The fixed tank MIMs are sized for the drawn core, which adds about 0.4 pF to each tank node. The schematic core carries none of that capacitance, so it tunes about 250 MHz higher (2.39 to 3.04 GHz at tt), misses tuning_low, and the 2.400 GHz LO of the phase bench, and at slow the 2.44 GHz LO of the array bench, lie below its band. Those runs stop with no value. Its figures show the circuit without its layout, not a design point, and the extracted core is the one judged.
 
-(b) Model bench and model noise bench: their runs in `.ci/run` on a clean clone of commit 87076b9.
+(b) Model bench and model noise bench: their runs in `.ci/run` on a clean clone of commit fa2b315.
 
-The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row of the specification is met at every corner, model_agreement included. The project's own device_stress row is not: bank A's varactor gates sit on vss while their source and drain follow the tuning input, so with the tuning input at the supply their oxide sees the whole supply plus the coupled tank swing. Three gate biases met the 1.98 V rating, and each moved bank A's C-V step into the band and lost model_agreement or phase_noise ([Design failures](doc/failures.md), VCO and tank), so the whole-circuit sign-off ends in SIGNOFF OPEN with that row on the pending list.
+The corners are tt (1.8 V, 27 C), slow (ss, 1.62 V, -40 C, resistors and capacitors high) and fast (ff, 1.98 V, 85 C, resistors and capacitors low). Every binding row of the specification is met at these three corners, model_agreement included. The bottom of the band is not met at every crossing of the supply and temperature ranges: at ff, 1.62 V, -40 C with the fast corner's passives the tuning inputs at the supply give 2.3245 GHz against at most 2.30. There bank C's oxide holds only 3/8 of the supply, which the cold threshold leaves short of inversion. The project's row tuning_low_fast_cold judges that case, and three attempts at the gate taps met it but each lost model_agreement ([Design failures](doc/failures.md), VCO and tank). The project's own device_stress row is not met either: bank A's varactor gates sit on vss while their source and drain follow the tuning input, so with the tuning input at the supply their oxide sees the whole supply plus the coupled tank swing. Three gate biases met the 1.98 V rating, and each moved bank A's C-V step into the band and lost model_agreement or phase_noise ([Design failures](doc/failures.md), VCO and tank), so the whole-circuit sign-off ends in SIGNOFF OPEN with both rows on the pending list.
 
-signoff/pending holds six rows: device_stress and the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row ([Crossings of the specification's ranges](doc/crossings.md)), each with three recorded attempts; the stretch span (results/span_attempts.csv); and the follower, the bias bank and the replica, which are not drawn yet. `.ci/run` prints the list after the verdicts. The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 ([Design review](doc/design_review.rst), row 31).
+signoff/pending holds seven rows: device_stress, tuning_low_fast_cold and the bottom of the band at ss with low passives, where no attempt keeps the phase-noise row ([Crossings of the specification's ranges](doc/crossings.md)), each with three recorded attempts; the stretch span (results/span_attempts.csv); and the follower, the bias bank and the replica, which are not drawn yet. `.ci/run` prints the list after the verdicts. The start-up margin at the hot crossings of the specification's ranges, which missed with the 56/0.15 pair, is met since the pair was widened to 72/0.15 ([Design review](doc/design_review.rst), row 31).
 
-Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit 87076b9 with an empty HOME (SIGNOFF PASS for ewa_core, SIGNOFF OPEN for eiswave with only device_stress open). Its circuits are those of commit ecc567e, and every bench that did not change since gave the same figures as in that commit's run. Schematic core without its drawn wiring: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, from 0.20 of it (about 11 degrees) in the nominal runs and from 0.60 (about 37 degrees) in the mismatch samples. The inner input is trimmed for each LO at 0.69 of it (46 to 49 degrees), once per corner on nominal devices, and every run, a sample too, makes that calibration for itself. The spread row's worst figure, 4.69 degrees at slow, is the first step at 2.4835 GHz, where the trim made near 47 degrees leaves the ends and the inner VCOs apart. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
+Runs. Extracted core and the benches without a core: `.ci/run` on a clean clone of commit fa2b315 with an empty HOME (SIGNOFF PASS for ewa_core, SIGNOFF OPEN for eiswave with device_stress and tuning_low_fast_cold open). Its circuits are those of commit ecc567e, and every figure on this page that the run of commit 87076b9 also made is the same. Schematic core without its drawn wiring: `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3 --out build/schematic` of commit ee931ba, whose cells are those of ecc567e. The phase bench steers at both edges of the receiver band (2.400 and 2.4835 GHz) and reports the worse edge. The end detuning of each step is a share of that LO's own coupling rate, from 0.20 of it (about 11 degrees) in the nominal runs and from 0.60 (about 37 degrees) in the mismatch samples. The inner input is trimmed for each LO at 0.69 of it (46 to 49 degrees), once per corner on nominal devices, and every run, a sample too, makes that calibration for itself. The spread row's worst figure, 4.69 degrees at slow, is the first step at 2.4835 GHz, where the trim made near 47 degrees leaves the ends and the inner VCOs apart. The phase-noise figure is an estimate from .noise, AC and transient runs, not a periodic noise analysis: Leeson part -117.2 dBc/Hz, FM of the 300 ohm tuning source -123.2, of the varactor gate feeds -119.6 and of the gate bias -123.4, at a peak in-band Kvco of 0.400 GHz/V.
 
-`.ci/run` on a clean clone of commit 87076b9 with an empty HOME took 12.9 minutes of wall time and 89.2 CPU minutes on 8 cores, and later runs of the same benches up to 16.4 minutes as the machine slowed. Against runs of commit f5d4c03 beside them on the same machine the benches that now calibrate themselves cost 1.29 to 1.41 times the CPU time, 1.34 on average. The [verification page](doc/verification.md) gives the time of every bench and of the earlier CI runs.
+`.ci/run` on a clean clone of commit fa2b315 with an empty HOME took 15.2 minutes of wall time and 106.4 CPU minutes on 8 cores, in the range of 89.2 to 115.2 CPU minutes that earlier runs of the same benches took. The row tuning_low_fast_cold adds one tuning run, about 0.25 CPU minutes. Against runs of commit f5d4c03 beside them on the same machine the benches that now calibrate themselves cost 1.29 to 1.41 times the CPU time, 1.34 on average. The [verification page](doc/verification.md) gives the time of every bench and of the earlier CI runs.
 
 ## Use
 
@@ -133,7 +134,7 @@ The model bench takes every parameter from runs of the extracted core at the sam
 | C(vt) | the bench's own tuning search of the whole array, as the phase bench makes it (cubic through the four levels nearest the LO, C = 1 / (L (2 pi f)^2)) | 1.451 pF at 1.328 V |
 | beta, v0, s | conductance of one coupler side against the voltage of both its ends, fitted over the tank's swing | 4.08 mA/V^2, 1.541 V, 40.6 mV |
 
-The tt values are from the model bench's run in `.ci/run` on a clean clone of commit 87076b9, the same as in that of commit ecc567e. The model bench then steers the model and the extracted core on the same tuning voltages (model_agreement), and the model noise bench sets one model VCO against the locked model array (model_array_noise). The verification page describes both.
+The tt values are from the model bench's run in `.ci/run` on a clean clone of commit fa2b315, the same as in those of commits 87076b9 and ecc567e. The model bench then steers the model and the extracted core on the same tuning voltages (model_agreement), and the model noise bench sets one model VCO against the locked model array (model_array_noise). The verification page describes both.
 
 ## Planted faults
 

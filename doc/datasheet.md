@@ -53,7 +53,7 @@ Every row of the electrical characteristics is judged at these three corners, or
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 85 C | low |
 
-The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. Two figures miss there, the bottom of the band at ss with low passives and bank A's oxide stress (2.163 V at ff, 1.98 V, -40 C with passives high), and both are listed under open items.
+The other crossings of the supply, temperature and process ranges (slow transistors hot, fast ones cold or at low supply, passives against transistors) were run once outside sign-off with each block's shortest testbench. Three figures miss there: the bottom of the band at ss with low passives, the bottom of the band at ff, 1.62 V, -40 C with the fast corner's passives (2.3245 GHz), and bank A's oxide stress (2.163 V at ff, 1.98 V, -40 C with passives high). All three are listed under open items, and the ff, 1.62 V, -40 C case is also judged in sign-off as the project's row tuning_low_fast_cold.
 
 ## Electrical characteristics
 
@@ -70,6 +70,7 @@ Min and max are the extremes over the corners of the row, and typical is the tt 
 | power-up sink loops, worst phase margin (bias_sink_margin_vbg1, _vbg2, the project's own rows) | hold high, 30 uA to 3 mA of sink current | 50.5 deg | 54.4 deg (vbg2) | 75.6 deg | at least 45 deg | schematic bias block on the extracted core | S |
 | output swing (output_swing) | smallest of the four, peak differential, locked as for the lock time | 0.458 V | 0.472 V | 0.472 V | at least 0.4 V | extracted | S |
 | free-running frequency, tuning at the supply (tuning_low) | all tuning inputs at vdd, couplers off, highest of the four VCOs | 2.229 GHz | 2.229 GHz | 2.266 GHz | at most 2.30 GHz | extracted | S |
+| free-running frequency, tuning at the supply, cold and low supply (tuning_low_fast_cold, the project's own row) | ff, 1.62 V, -40 C, resistors and capacitors low, otherwise as tuning_low | | | 2.3245 GHz | at most 2.30 GHz, missed (open items) | extracted | S |
 | free-running frequency, tuning at 0 V (tuning_high) | all tuning inputs at 0 V, couplers off, lowest of the four VCOs | 2.642 GHz | 2.682 GHz | 2.714 GHz | at least 2.60 GHz | extracted | S |
 | start-up margin gm Rp / 2 (startup_margin) | slow, loaded tank, worst over the tuning range | 2.77 | | | at least 2 | schematic VCO | S |
 | single-VCO swing in transient (startup_transient) | slow, peak differential on 150 fF | 0.489 V | | | at least 0.4 V | schematic VCO | S |
@@ -195,19 +196,20 @@ These items stand in the project's pending list, each with the best figure so fa
 |---|---|
 | phase_span_wide (stretch) | 54.45 degrees at tt against at least 60 (run S). Three changes were tried on the model (results/span_attempts.csv, run A): a coupler that stays linear, a lossier tank, and a pair twice as strong. Only the last reaches past 60 degrees, with its three phases some 20 degrees apart, and it needs about twice the tail current and 65 mW in all, past the power limit of 60 mW. |
 | device stress (device_stress, the project's own row) | bank A's gate oxide peaks at 2.147 V at fast and 2.151 V at fast, -40 C with the tuning inputs at the supply, against the thin-oxide rating of 1.98 V (stress bench, schematic VCO with ewa_vco_wiring, signoff sim of commit d01d4e1). Every other device class peaks at 1.54 V or less. Its gate feeds sit on vss, so the DC part alone is the supply. Gate biases of 1/8 and 1/4 of the supply met the rating but moved bank A's C-V step into the band, and each then missed model_agreement or phase_noise (design failure notes, VCO and tank). Until this is closed, the measured peak less its 0.17 V of coupled gate swing puts the largest safe tuning voltage near 1.81 V at a 1.98 V supply, an estimate that was not simulated. |
+| bottom of the band at ff, 1.62 V, -40 C (tuning_low_fast_cold, the project's own row) | 2.3245 GHz with the tuning inputs at the supply at ff, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, runs S and C). Bank C's gates sit at 5/8 of the supply, so at the top of the tuning range its oxide holds only 0.61 V, which the cold threshold leaves short of inversion. Three changes of the gate taps met it, at best 2.2821 GHz with vbg1 at 1/3 and vbg2 at 1/2 of the supply, and each missed model_agreement at tt (5.19 to 5.51 degrees; design failure notes, VCO and tank). At 1.98 V or at 85 C the fast corner's bottom of the band stays at or below 2.280 GHz (run C). |
 | bottom of the band at ss with low passives | 2.363 GHz with the tuning inputs at the supply at ss, 1.62 V, -40 C with resistors and capacitors low, against at most 2.30 (extracted core, run C). Of three attempts on the design with the 56/0.15 pair (doc/crossings.md), moving vbg1 to 1/4 and vbg2 to 1/2 of the supply gives 2.270 GHz but raises the peak Kvco to 0.603 GHz/V, and the phase noise then misses at -111.96 dBc/Hz; more varactor fingers in place of the fixed MIMs miss the phase noise too and need the core redrawn. |
 
 ## Runs
 
 | run | command | commit | what it covers |
 |---|---|---|---|
-| S | `.ci/run` on a clean clone (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | 87076b9 | every row of the specification, the project's own rows, the model and its noise, and the drawn core's DRC, LVS and size |
+| S | `.ci/run` on a clean clone (signoff run of signoff/eiswave.toml and of signoff/ewa_core.toml) | fa2b315 | every row of the specification, the project's own rows, the model and its noise, and the drawn core's DRC, LVS and size |
 | X | `signoff sim signoff/eiswave.toml range array tuning bias_startup bias_sink --schematic -j 3` | ee931ba | the same testbenches on the schematic core, for the README's schematic column |
 | T | `make sweep-tuning` | ee931ba | tuning curves at the three corners, extracted core |
 | L | `make sweep-lock-transient` | ee931ba | lock transient at tt, extracted core |
 | N | `make sweep-phase-noise` | ee931ba | phase-noise terms, slow corner at 85 C, schematic VCO |
-| C | `make crossings` | 93b41fd | each block's shortest testbench at five crossings of the specification's ranges, with the stress testbench |
+| C | `make crossings` | f531cdf | each block's shortest testbench at six crossings of the specification's ranges, with the stress testbench |
 | W | `make sweep` | ee931ba | lock range and phase against end detuning on the model and the extracted core, every corner, both ranges |
 | A | `make span-attempts` on the model card of run S | ee931ba | model runs towards the stretch span |
 
-Run S is the sign-off run of the design as it stands. Its circuits are those of commit ecc567e, and every figure of a testbench that did not change since then is the same to the last digit as in `.ci/run` on a clean clone of that commit. The phase and model testbenches now calibrate every run on its own, start the nominal staircase near 11 degrees and read the spread and the model from there, so their figures moved (span at tt 54.47 to 54.45 degrees, spread at slow 2.61 to 4.69 degrees, model 4.62 to 4.47 degrees). Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).
+Run S is the sign-off run of the design as it stands, and every figure it shares with the run of commit 87076b9 is the same. Its circuits are those of commit ecc567e, and every figure of a testbench that did not change since then is the same to the last digit as in `.ci/run` on a clean clone of that commit. The phase and model testbenches now calibrate every run on its own, start the nominal staircase near 11 degrees and read the spread and the model from there, so their figures moved (span at tt 54.47 to 54.45 degrees, spread at slow 2.61 to 4.69 degrees, model 4.62 to 4.47 degrees). Runs T, L and N repeat the figures of run S that they share. Every plot is drawn by doc/plot_datasheet.py from the recorded tables alone (`make datasheet-plots`).

@@ -34,7 +34,7 @@ The stress peaks are at fast, 85 C and -40 C, with the tuning input at the suppl
 | A2 | behavioural taps at k vdd less the Vsg of a pfet_01v8 5/0.15 diode at 0.5 uA, with k chosen so that both taps keep their values at ss, 1.62 V, 85 C and fall about 0.3 V by -40 C, to see whether taps that follow the varactor threshold keep the other rows before building them | 2.282 GHz on one schematic VCO with ewa_vco_wiring in a scratch deck | model_agreement 5.507 deg; at fast the taps rose 0.25 V, the tuning curve flattened mid-band and the phase bench stopped with 2.400 GHz below its tuned range (2.4173 to 2.5527 GHz); peak Kvco at slow 0.66 GHz/V |
 | A3 | vbg1 at 17/50 and vbg2 at 13/25 of the supply, from a divider at 4.1 mA, with a quiet copy of it giving each power-up sink its own reference | 2.2892 GHz, met | phase_noise -113.47 dBc/Hz at 0.458 GHz/V, bias_sink 79.0 / 50.9 deg, bias_startup 29.51 ns at slow, but model_agreement 5.194 deg; phase, array and stress benches not run |
 
-Every attempt that lowers the taps meets the row and keeps phase_noise, and each loses model_agreement. Its largest difference lies on the core's last locked step, 0.75 of the coupling rate, where the model's middle phase runs ahead of the core's (design review, row 29), and it moves by up to a degree for tens of mV on the taps at tt. With ideal tap sources in place of the divider, ten tap pairs around A1 and A3 read 4.38 to 6.32 deg, or the model lost lock before the core (four pairs). The three pairs under 5 deg met this row by 0.4 to 10.6 MHz, and A3 builds the one with the widest margin, which read 4.68 deg with ideal taps and 5.19 deg on the divider. The taps stay at 3/8 and 5/8, and the row stands on the pending list with its figure.
+A1 and A3 meet the row and keep phase_noise, and all three lose model_agreement. Its largest difference lies on the core's last locked step, 0.75 of the coupling rate, where the model's middle phase runs ahead of the core's (design review, row 29), and it moves by up to a degree for tens of mV on the taps at tt. With ideal tap sources in place of the divider, twelve tap pairs from 0.28 to 0.375 of the supply on vbg1 and 0.47 to 0.5625 on vbg2 read 4.38 to 6.32 deg, or the model lost lock before the core (five pairs). The four pairs under 5 deg met this row by 0.4 to 10.6 MHz, and A3 builds the one with the widest margin, which read 4.68 deg with ideal taps and 5.19 deg on the divider. The taps stay at 3/8 and 5/8, and the row stands on the pending list with its figure.
 
 ## Coupling
 

@@ -21,7 +21,7 @@ Each planted fault is a patch in tests/faults/. The sign-off command applies it 
 | slow | ss | 1.62 V | -40 C | high |
 | fast | ff | 1.98 V | 85 C | low |
 
-Every row is judged at the three corners unless it names its own. The start-up rows run at slow, the phase-noise row at slow with 85 C, and the fine-over-coarse slope, the spread with mismatch, the stretch span and the model rows at tt. The power row is judged at tt, and the array bench prints the slow and fast values beside it. The other crossings of the specification's supply, temperature and process ranges are not part of the sign-off. `make crossings` runs each block's shortest bench at five of them ([Crossings of the specification's ranges](crossings.md)).
+Every row is judged at the three corners unless it names its own. The start-up rows run at slow, the phase-noise row at slow with 85 C, and the fine-over-coarse slope, the spread with mismatch, the stretch span and the model rows at tt. The power row is judged at tt, and the array bench prints the slow and fast values beside it. The other crossings of the specification's supply, temperature and process ranges are not part of the sign-off. `make crossings` runs each block's shortest bench at six of them ([Crossings of the specification's ranges](crossings.md)). One of them, ff at 1.62 V and -40 C with the fast corner's passives, is also judged in sign-off: the project's row tuning_low_fast_cold runs the tuning bench there once more, and it misses (2.3245 GHz against at most 2.30, on the pending list).
 
 Device mismatch enters the sign-off through the phase bench's 10 fixed-seed mismatch samples at tt (phase_spread_mismatch). A sample keeps the nominal trim: it makes the nominal calibration itself, on its own copy of the header with MC_MM_SWITCH set to 0, and reads nothing that another run made. Its staircase starts at 0.60 of the coupling rate (about 37 degrees) and stops at its first step whose mean phase reaches 45 degrees, the last step any row reads. A sample with no locked step of 45 degrees or more, in either sense at either LO, fails with an error that names the sample, the LO and the sense. In the run of commit 87076b9 every sample reached 45.40 degrees or more, and the worst spread was 6.57 degrees (sample 6).
 
@@ -41,7 +41,7 @@ The model noise bench (model_array_noise) runs the model alone at 1.25 V of tuni
 
 | target | what it runs | record | recorded run |
 |---|---|---|---|
-| `make crossings` | each block's shortest bench at five crossings of the specification's ranges | results/crossings.csv and [Crossings of the specification's ranges](crossings.md) | commit 93b41fd (3771b47 before the stress bench, with the same figures) |
+| `make crossings` | each block's shortest bench at six crossings of the specification's ranges | results/crossings.csv and [Crossings of the specification's ranges](crossings.md) | commit f531cdf (93b41fd before ff, 1.62 V, -40 C was added, with the same figures) |
 | `make vco-mismatch` | 30 mismatch samples of two schematic VCOs with ewa_vco_wiring on one bias block, at tt | results/vco_mismatch.csv | commit f5d4c03 with the bench's new figure difference_mhz not yet committed (its cells are those of f5d4c03) |
 | `make sample-staircase` | three typical mismatch samples of the phase bench on the nominal staircase, from about 11 degrees, extracted core | results/sample_staircase.csv | commit c406ee3, whose uncommitted changes were to two documents only |
 | `make sweep-tuning` | tuning curves of the extracted core at the three corners | results/tuning_curves.csv | commit ee931ba |
@@ -117,7 +117,7 @@ The table gives the CPU time of one run of each bench at one corner, measured wi
 | startup | slow | 0.29 | 1 | 0.23 |
 | replica | tt | 0.03 | 3 | under 0.1 |
 
-The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. Outside CI, `make sweep` took 99.9 CPU minutes and 37.7 minutes of wall time for commit c05c15b on another machine, and it was not run again here.
+The project's row tuning_low_fast_cold adds one tuning run at the fast corner with 1.62 V and -40 C. Its deck alone took 14.5 to 15.0 s of CPU time in three runs, and `signoff sim signoff/eiswave.toml tuning --corner fast -j 1` took 100 and 103 CPU seconds at commit 33b19dc against 115 and 105 at commit 8e521a2, alternated on the machine of the run of fa2b315 below while other runs shared it. The whole `.ci/run` of 33b19dc was not timed on that machine. The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. Outside CI, `make sweep` took 99.9 CPU minutes and 37.7 minutes of wall time for commit c05c15b on another machine, and it was not run again here.
 
 Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 
@@ -132,6 +132,7 @@ Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 | f5d4c03 | 21.0 minutes, 146 CPU minutes on another machine of the same kind; 10.1 minutes, 66.8 CPU minutes on the machine of the next two rows | SIGNOFF PASS for both configurations, with the shared calibration |
 | 4d22b8e | 13.0 minutes, 90.2 CPU minutes | SIGNOFF FAIL for eiswave: with bank A's gates on vbg0 the model lost lock where the core held ([Design failures](failures.md), VCO and tank) |
 | 87076b9, b63648a and e4d0d1a | 12.9 to 16.4 minutes, 89.2 to 115.2 CPU minutes (table above) | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress open |
+| fa2b315 | 15.2 minutes, 106.4 CPU minutes | SIGNOFF PASS for ewa_core and SIGNOFF OPEN for eiswave, with device_stress and the new row tuning_low_fast_cold open, every other figure as in the run of 87076b9 |
 
 ## Lock range and phase against end detuning
 
