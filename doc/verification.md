@@ -111,13 +111,13 @@ The table gives the CPU time of one run of each bench at one corner, measured wi
 | model_noise | tt | 1.61 (a) | 1 | 0.35 |
 | bias_sink | tt | 1.59 (a) | 3 | 0.31 / 0.30 / 0.34 |
 | phase_noise | slow, 85 C | 1.42 | 1 | 1.39 |
-| tuning | tt | 1.39 (a) | 3 here and 3 in ewa_core.toml | 0.24 / 0.24 / 0.23 |
+| tuning | tt | 1.39 (a) | 4 here (one more at fast, 1.62 V, -40 C for tuning_low_fast_cold, about 0.25 CPU minutes) and 3 in ewa_core.toml | 0.24 / 0.24 / 0.23 |
 | bias_startup | tt | 1.17 (a) | 3 | 0.05 / 0.05 / 0.06 |
 | stress | fast, 85 C | 0.39 | 2 (fast at 85 C and -40 C) | 0.17 / 0.18 |
 | startup | slow | 0.29 | 1 | 0.23 |
 | replica | tt | 0.03 | 3 | under 0.1 |
 
-The project's row tuning_low_fast_cold adds one tuning run at the fast corner with 1.62 V and -40 C. Its deck alone took 14.5 to 15.0 s of CPU time in three runs, and `signoff sim signoff/eiswave.toml tuning --corner fast -j 1` took 100 and 103 CPU seconds at commit 33b19dc against 115 and 105 at commit 8e521a2, alternated on the machine of the run of fa2b315 below while other runs shared it. The whole `.ci/run` of 33b19dc was not timed on that machine. The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. Outside CI, `make sweep` took 99.9 CPU minutes and 37.7 minutes of wall time for commit c05c15b on another machine, and it was not run again here.
+The benches of the table are unchanged since b63648a, so it was not measured again for the clean run of fa2b315, which took 106.4 CPU minutes in all and for which signoff reports no CPU time a run. The project's row tuning_low_fast_cold adds one tuning run at the fast corner with 1.62 V and -40 C. Its deck alone took 14.5 to 15.0 s of CPU time in three runs, and `signoff sim signoff/eiswave.toml tuning --corner fast -j 1` took 100 and 103 CPU seconds at commit 33b19dc against 115 and 105 at commit 8e521a2, alternated on the machine of the run of fa2b315 below while other runs shared it. The whole `.ci/run` of 33b19dc was not timed on that machine. The sign-off of the drawn core (DRC in both decks, LVS, the extraction check, the tuning bench and the layout fault) runs beside the whole-circuit configuration. Outside CI, `make sweep` took 99.9 CPU minutes and 37.7 minutes of wall time for commit c05c15b on another machine, and it was not run again here.
 
 Runs of `.ci/run` on a clean clone with an empty HOME, on 8-core machines:
 
